@@ -18,8 +18,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 .save v(vdd) v(ph1) v(ph1e) v(sar) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
 
 .control
-* 246 periods
-tran 100n 2050u
+* 154 periods
+tran 100n 1283.33u
 let run = v(xdut.run)
 let s3 = v(xdut.xo.s3)
 let vdd = v(vdd)

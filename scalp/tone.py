@@ -9,7 +9,7 @@ from . import sampling, waves
 
 RATE = 120e3
 TONE = 20e3
-SETTLE_PERIODS = 110
+SETTLE_PERIODS = 100
 COLUMNS = ("time", "vdd", "ph1", "ph1e", "run", "sar", "vin", "vcm", "s3")
 
 

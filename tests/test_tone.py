@@ -60,6 +60,6 @@ def test_bench_figures():
 
 
 def test_bench_too_short_fails():
-    values = synthetic.transient({"vout": np.zeros(150), "vin": sine(0.2, 150), "s3": np.zeros(150)})
+    values = synthetic.transient({"vout": np.zeros(140), "vin": sine(0.2, 140), "s3": np.zeros(140)})
     with pytest.raises(tone.ToneError, match="needed"):
         tone.figures(values, 1.08)

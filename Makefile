@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 STEP_RUN := build/signoff/scalp.sim.step/spec/step/tt_vdd_1.08
 
-.PHONY: all rtl step test unit signoff gmid lock clean
+.PHONY: all rtl step test unit signoff gmid cpu crossings lock clean
 
 all: step
 
@@ -28,6 +28,16 @@ signoff: rtl
 
 gmid:
 	$(PYTHON) -m scalp.gmid
+
+# cost of a whole-filter period at tt, a benchmark outside CI
+cpu: rtl
+	$(SIGNOFF) sim crossings/scalp.toml cpu --corner tt --out build/cpu
+
+# each block's shortest bench at the corners between the sign-off corners, outside CI
+CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := tgate ota loop startup ctrl
+crossings: rtl
+	$(SIGNOFF) sim crossings/scalp.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 
 # copy of the locked limits; run by hand when the lock changes
 lock:

@@ -1,0 +1,26 @@
+scalp cost of a whole-filter period
+
+.include bench/stimulus.spice
+.include ip/integ1.spice
+.include ip/integ2.spice
+.include ip/outstage.spice
+.include ip/preamp.spice
+.include ip/latch.spice
+.include ip/scalp_logic.spice
+.include ip/scalp.spice
+
+* input at vcm through calibration and on into the idle periods
+vvin vins 0 {vdd/2}
+rvin vins vin 1k
+
+xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
+
+.save v(sar)
+
+.control
+* 40 periods, reset and calibration included
+tran 100n 333.333u
+echo periods = 40
+rusage all
+.endc
+.end

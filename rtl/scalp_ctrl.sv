@@ -21,6 +21,7 @@ module scalp_ctrl (
     logic       sync;
     logic [5:0] period;
     logic [4:0] code;
+    logic       decision;
 
     // reset synchronizer, second flop is run
     always_ff @(posedge clk or negedge rst_n)
@@ -41,33 +42,39 @@ module scalp_ctrl (
 
     // rising-edge outputs
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            selp     <= 1'b0;
-            cal_done <= 1'b0;
-        end else begin
-            if (run)
-                selp <= ~selp;
-            if (period == DONE_PERIOD - 1)
-                cal_done <= 1'b1;
-        end
+        if (!rst_n)
+            selp <= 1'b0;
+        else if (run)
+            selp <= ~selp;
+
+    // the latch is strobed when ph2e falls, so the decision of period p is taken here at the
+    // start of period p + 1 and acts from the ph2 of that period
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            decision <= 1'b0;
+        else if (period >= FIRST_DECISION && period <= LAST_DECISION)
+            decision <= cmp;
 
     // falling-edge outputs and the search
     // code is offset binary (trim + 16), so setting a bit always lowers vout
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
-            seln  <= 1'b0;
-            cfsel <= 1'b0;
-            code  <= 5'b10000;
-            half  <= 1'b0;
+            seln     <= 1'b0;
+            cfsel    <= 1'b0;
+            code     <= 5'b10000;
+            half     <= 1'b0;
+            cal_done <= 1'b0;
         end else if (run) begin
             seln  <= ~seln;
             cfsel <= ~cfsel;
-            if (period >= FIRST_DECISION && period <= LAST_DECISION) begin
-                code[LAST_DECISION - period] <= cmp;
-                if (period != LAST_DECISION)
-                    code[LAST_DECISION - period - 1] <= 1'b1;
-                else
-                    half <= 1'b1;
+            if (period > FIRST_DECISION && period <= DONE_PERIOD && !cal_done) begin
+                code[DONE_PERIOD - period] <= decision;
+                if (period != DONE_PERIOD)
+                    code[DONE_PERIOD - period - 1] <= 1'b1;
+                else begin
+                    half     <= 1'b1;
+                    cal_done <= 1'b1;
+                end
             end
         end
 

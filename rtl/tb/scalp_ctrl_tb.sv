@@ -4,7 +4,8 @@ module scalp_ctrl_tb;
 
     localparam real PERIOD = 8333.333;
     localparam real GAP    = 50.0;
-    localparam int  CAL_EDGES = 36;
+    // cal_done rises on clk falling after edge 36, so the loop below first sees it at edge 37
+    localparam int  CAL_EDGES = 37;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -35,11 +36,14 @@ module scalp_ctrl_tb;
     end
 
     // output stage and comparator model
-    // a code set on clk falling enters in that ph2 and is held on vout from the next ph1
-    always @(posedge ph1) begin
+    // a code set on clk falling enters in that ph2 and is decided when ph2e falls; the latch
+    // output is unknown while it evaluates, so a decision registered too early reads x
+    always @(posedge ph2) begin
         vout_mv = offset_mv - 2.0 * $signed(trim) - 1.0 * half;
-        cmp <= vout_mv > 0.0;
+        cmp <= 1'bx;
     end
+    always @(negedge ph2)
+        cmp <= vout_mv > 0.0;
 
     // unknown outputs
     always @(posedge clk or negedge clk or negedge rst_n or posedge rst_n)
@@ -82,12 +86,12 @@ module scalp_ctrl_tb;
         while (!cal_done && edges < 60) begin
             @(posedge clk);
             #1 edges++;
-            if (edges > 2 && edges <= 31 && trim != 0) begin
+            if (edges > 2 && edges <= 32 && trim != 0) begin
                 $display("fail: trim %0d before the search", $signed(trim));
                 failures++;
             end
-            if (edges == 35 && half || edges == 36 && !half) begin
-                $display("fail: half not set on clk falling of period 34");
+            if (edges == 36 && half || edges == 37 && !half) begin
+                $display("fail: half not set on clk falling of period 35");
                 failures++;
             end
         end

@@ -1,9 +1,9 @@
-* strongarm latch with set-reset output, evaluates while ph1e is low
-.subckt latch inp inn ph1e en cmp vdd vss
+* strongarm latch with set-reset output, evaluates while ph2e is low
+.subckt latch inp inn ph2e en cmp vdd vss
 
 * strobe, held low (reset) while en is low
 xien enb en vdd vss sg13g2_inv_1
-xstb stb ph1e enb vdd vss sg13g2_nor2_1
+xstb stb ph2e enb vdd vss sg13g2_nor2_1
 
 * tail and input pair, l 0.26u for matching at small area
 xm0 t stb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

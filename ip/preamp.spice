@@ -1,22 +1,26 @@
 * auto-zeroed two-stage preamplifier for the offset comparator
-.subckt preamp inp inn outp outn ph1 ph2 ph2e en vbn vdd vss
+.subckt preamp inp inn outp outn ph1 ph1e ph2 en vbn vdd vss
 
-* phase complements
-xiv1 ph1b ph1 vdd vss sg13g2_inv_1
-xiv2 ph2b ph2 vdd vss sg13g2_inv_1
-xiv3 ph2eb ph2e vdd vss sg13g2_inv_1
+* input plate on inp only in ph2 while enabled, on inn in ph1 and whenever disabled
+* the sar kick comes at ph1 rise, so the plate never sees it, and vout carries no toggling plate after calibration
+* the auto-zero switches stay closed while disabled, so no gate floats
+xga ampb ph2 en vdd vss sg13g2_nand2_1
+xgai amp ampb vdd vss sg13g2_inv_1
+xgr ref ph1 en vdd vss sg13g2_nand2b_1
+xgri refb ref vdd vss sg13g2_inv_1
+xgz zero ph1e en vdd vss sg13g2_nand2b_1
+xgzi zerob zero vdd vss sg13g2_inv_1
 
-* input plates, inp in ph1 and inn in ph2 on the positive side, inn in both on the negative side
-* the negative side keeps its two switches so that both gates see the same switch parasitics
+* input plates, the negative side keeps two switches so that both gates see the same switch parasitics
 * l 0.13u for low injection, the plates are driven from low impedance on both sides
-xsan1 inp ph1 lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsap1 inp ph1b lp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsan2 inn ph2 lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsap2 inn ph2b lp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsbn1 inn ph1 ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsbp1 inn ph1b ln vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsbn2 inn ph2 ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsbp2 inn ph2b ln vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsan1 inp amp lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsap1 inp ampb lp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsan2 inn ref lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsap2 inn refb lp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsbn1 inn amp ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsbp1 inn ampb ln vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsbn2 inn ref ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsbp2 inn refb ln vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * input offset storage, 2 units a side, 0.1 mv rms of kt/c each
 * bottom plates on the driven side, top plates on the floating gates
@@ -45,12 +49,12 @@ xm7 d1p d1p vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xm8 d1n d1p vdd vdd sg13_lv_pmos w=0.35u l=2u ng=1
 xm9 d1p d1n vdd vdd sg13_lv_pmos w=0.35u l=2u ng=1
 
-* first-stage auto-zero, each input device diode-connected in ph2e
+* first-stage auto-zero, each input device diode-connected in ph1e
 * it opens 40 ns before the second stage's, which then stores the first stage's injection
-xz1n g1p ph2e d1n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xz1p g1p ph2eb d1n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xz2n g1n ph2e d1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xz2p g1n ph2eb d1p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xz1n g1p zero d1n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xz1p g1p zerob d1n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xz2n g1n zero d1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xz2p g1n zerob d1p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * coupling to the second stage, one unit a side
 xcc1 g2p d1p cap_cmim w=11.5u l=11.5u
@@ -72,10 +76,10 @@ xm17 outp outp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xm18 outn outp vdd vdd sg13_lv_pmos w=0.35u l=2u ng=1
 xm19 outp outn vdd vdd sg13_lv_pmos w=0.35u l=2u ng=1
 
-* second-stage auto-zero in ph2
-xz3n g2p ph2 outn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xz3p g2p ph2b outn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xz4n g2n ph2 outp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xz4p g2n ph2b outp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* second-stage auto-zero in ph1
+xz3n g2p ref outn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xz3p g2p refb outn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xz4n g2n ref outp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xz4p g2n refb outp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .ends preamp

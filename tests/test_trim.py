@@ -7,7 +7,40 @@ from scalp import trim
 PERIODS = 72
 
 
-def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=30e-6):
+def strobed(data, inputs, decided, vdd=1.08):
+    """Add ph2e, vout during ph2 and a latched cmp to a synthetic run, one value per active period."""
+    time = data["time"]
+    period = synthetic.PERIOD
+    index = np.floor(time / period).astype(int) - 3
+    phase = np.mod(time, period)
+    inputs = np.asarray(inputs, dtype=float)
+    decided = np.asarray(decided, dtype=float)
+    valid = (index >= 0) & (index < inputs.size)
+    in_ph2 = valid & (phase >= period / 2 + 50e-9)
+    # a 60 mV kick stands on vout outside ph2, so a read at the wrong instant fails
+    data["vout"] = data["vcm"] + np.where(in_ph2, inputs[np.clip(index, 0, inputs.size - 1)], -0.06)
+    data["ph2e"] = synthetic.square(time, period / 2 + 50e-9, period - 90e-9, vdd)
+    # the latch holds each decision from its strobe to the next one
+    strobe_index = np.floor((time + 90e-9) / period).astype(int) - 4
+    held = np.where((strobe_index >= 0) & (strobe_index < decided.size),
+                    decided[np.clip(strobe_index, 0, decided.size - 1)], 0.0)
+    data["cmp"] = held * vdd
+    return data
+
+
+def decision_inputs(count, values):
+    inputs = np.zeros(count)
+    decided = np.zeros(count)
+    for period, (value, high) in values.items():
+        inputs[period - 1] = value
+        decided[period - 1] = high
+    return inputs, decided
+
+
+RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0006, 1), 34: (0.002, 1)}
+
+
+def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=30e-6, search=RIGHT):
     count = PERIODS
     period = np.arange(1, count + 1)
     holders = (period % 2).astype(float)
@@ -22,7 +55,7 @@ def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=3
     data = synthetic.transient(values)
     for name in ("cfsel", "caldone") + trim.TRIM_BITS:
         data[name] = data[name] * 1.08
-    return data
+    return strobed(data, *decision_inputs(count, search))
 
 
 def test_figures():
@@ -74,3 +107,34 @@ def test_short_record_fails():
     data = {name: column[cut] for name, column in data.items()}
     with pytest.raises(trim.TrimError, match="69 needed"):
         trim.figures(data, 1.08)
+
+
+def test_decisions_at_the_strobe():
+    values = trim.figures(bench(), 1.08)
+    assert [values[f"decision{period}_vout_mv"] for period in range(30, 35)] == pytest.approx(
+        [5.0, -3.0, 0.4, -0.6, 2.0])
+    assert [values[f"decision{period}"] for period in range(30, 35)] == [1, 0, 0, 1, 1]
+    assert values["wrong_decisions"] == 0
+
+
+def test_decision_against_a_clear_input_counts():
+    wrong = dict(RIGHT)
+    wrong[34] = (0.002, 0)
+    wrong[31] = (-0.0015, 1)
+    assert trim.figures(bench(search=wrong), 1.08)["wrong_decisions"] == 2
+
+
+def test_decision_is_read_after_its_own_strobe():
+    # alternating decisions, so a read one period early or late disagrees everywhere
+    alternating = {period: ((-1) ** period * 0.004, period % 2 == 0) for period in range(28, 37)}
+    assert trim.figures(bench(search=alternating), 1.08)["wrong_decisions"] == 0
+    shifted = {period: ((-1) ** period * 0.004, period % 2 == 1) for period in range(28, 37)}
+    assert trim.figures(bench(search=shifted), 1.08)["wrong_decisions"] == 5
+
+
+def test_wrong_counts_a_sign_flip_only_above_the_threshold():
+    from scalp import decisions
+    assert decisions.wrong([0.002, -0.002, 0.0009], [False, True, False], 1e-3) == 2
+    assert decisions.wrong([-0.002, 0.002], [False, True], 1e-3) == 0
+    with pytest.raises(decisions.DecisionError):
+        decisions.wrong([0.002], [True, False], 1e-3)

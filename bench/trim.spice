@@ -18,8 +18,8 @@ rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(clk) v(ph1) v(rstn) v(caldone) v(sar) v(vcm) v(xdut.run) v(xdut.cfsel) i(vdd)
-+  v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(rstn) v(caldone) v(sar) v(vout) v(xdut.cmp) v(vcm) v(xdut.run) v(xdut.cfsel)
++  i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 .control
 * 74 periods
@@ -30,9 +30,12 @@ let idd = -i(vdd)
 let vdd = v(vdd)
 let clk = v(clk)
 let ph1 = v(ph1)
+let ph2e = v(ph2e)
 let rstn = v(rstn)
 let caldone = v(caldone)
 let sar = v(sar)
+let vout = v(vout)
+let cmp = v(xdut.cmp)
 let vcm = v(vcm)
 let trim0 = v(trim0)
 let trim1 = v(trim1)
@@ -41,6 +44,6 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 set wr_singlescale
 set wr_vecnames
-wrdata trim.dat vdd clk ph1 run rstn caldone cfsel sar vcm idd trim0 trim1 trim2 trim3 trim4
+wrdata trim.dat vdd clk ph1 ph2e run rstn caldone cfsel sar vout cmp vcm idd trim0 trim1 trim2 trim3 trim4
 .endc
 .end

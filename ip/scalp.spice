@@ -24,13 +24,15 @@ xi2 v1 v2 vcm vcmi p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b
 +  ap0s ap0s_b ap0se ap0se_b ap0d ap0d_b ap0dz ap0dz_b ap1s ap1s_b ap1se ap1se_b ap1d ap1d_b ap1dz ap1dz_b
 +  an0s an0s_b an0se an0se_b an0d an0d_b an0dz an0dz_b an1s an1s_b an1se an1se_b an1d an1d_b an1dz an1dz_b
 +  vbp vcp vcn vbn vdd vss integ2
-xo v2 vout vcm vcmi xfer e1z e1z_b p2 p2_b cfaon cfaon_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b z z_b
+* vret tied to vcmi until the bias block gives it
+xo v2 vout vcm vcmi vcmi xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
 +  vbp vcp vcn vbn vdd vss outstage
 xd xfer trim0 trim1 trim2 trim3 trim4 half p2 vcm vdd vss trimdac
 
-* comparator, on only while calibrating: vout in ph1 against vcm in ph2, cmp high when vout is above vcm
-xpa vout vcm pao pan ph1 ph2 ph2e cal vbn vdd vss preamp
-xla pao pan ph1e cal cmp vdd vss latch
+* comparator, on only while calibrating: auto-zeroed on vcm in ph1, vout in ph2, strobed when ph2e falls
+* cmp is high when vout is above vcm
+xpa vout vcm pao pan ph1 ph1e ph2 cal vbn vdd vss preamp
+xla pao pan ph2e cal cmp vdd vss latch
 * est. wire, comparator to logic
 cwcmp cmp vss 5f
 

@@ -1,0 +1,61 @@
+output stage with its phases, trim dac and sar load, v2 driven per half as integ2 drives it
+
+.include bench/stimulus.spice
+.include ip/outstage.spice
+
+* full scale at the output, and the sign of the first segment
+.param fs={vdd < 1.1 ? 0.25 : 0.3}
+.param sign=1
+
+xb ibias vbp vcp vcn vbn vcmi vdd 0 bias
+
+* logic outputs as the calibration logic gives them: run on the second clk rising edge after
+* release, cfsel toggling on every clk falling edge from then, code 0 and no half step
+vrunn runn 0 pwl(0 {vdd} {3*per} {vdd} {3*per+1n} 0)
+vcfseln cfseln 0 pulse({vdd} 0 {3.5*per} 1n 1n {per-1n} {2*per})
+xirun run runn vddb 0 sg13g2_buf_2
+xicfsel cfsel cfseln vddb 0 sg13g2_inv_2
+xlow low vddb vddb 0 sg13g2_inv_1
+
+xpg ph1 ph2 ph1e ph2e run low low cfsel
++  p1 p1_b p2 p2_b e1 e1_b e2 e2_b z z_b p1z p1z_b p2z p2z_b e1z e1z_b e2z e2z_b
++  ap0s ap0s_b ap0se ap0se_b ap0d ap0d_b ap0dz ap0dz_b ap1s ap1s_b ap1se ap1se_b ap1d ap1d_b ap1dz ap1dz_b
++  an0s an0s_b an0se an0se_b an0d an0d_b an0dz an0dz_b an1s an1s_b an1se an1se_b an1d an1d_b an1dz an1dz_b
++  cfaon cfaon_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b vdd 0 phasegen
+
+* v2 of the positive half from ph1 rise and of the negative half from ph2 rise, through integ2's
+* settling (0.2 us on its output node), so vout - vcm = (v2p - v2n) / 2
+* periods 1 to 8 at sign * fs, 9 to 16 at -sign * fs, 17 to 24 at zero
+vhalf half 0 pulse(1 -1 {per/2+50n} 1n 1n {per/2-1n} {per})
+vseg seg 0 pwl(0 {sign} {11*per+25n} {sign} {11*per+26n} {-sign} {19*per+25n} {-sign} {19*per+26n} 0)
+bv2 v2s 0 v={vdd/2 + fs * v(half) * v(seg)}
+rv2 v2s v2 100k
+xcv2 v2 0 cap_cmim w=36.5u l=36.5u
+
+* vret tied to vcmi until the bias block gives it
+xo v2 vout vcm vcmi vcmi xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
++  vbp vcp vcn vbn vdd 0 outstage
+xlt t0 vddb vddb 0 sg13g2_inv_1
+xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
+
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2)
+
+.control
+* 24 active periods
+tran 100n 225u
+let vdd = v(vdd)
+let clk = v(clk)
+let ph1 = v(ph1)
+let ph2e = v(ph2e)
+let run = v(run)
+let cfsel = v(cfsel)
+let vout = v(vout)
+let sar = v(sar)
+let vcm = v(vcm)
+let s3 = v(xo.s3)
+let v2 = v(v2)
+set wr_singlescale
+set wr_vecnames
+wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2
+.endc
+.end

@@ -13,7 +13,7 @@ xb ibias vbp vcp vcn vbn vcmi vdd 0 bias
 * release, cfsel toggling on every clk falling edge from then, code 0 and no half step
 vrunn runn 0 pwl(0 {vdd} {3*per} {vdd} {3*per+1n} 0)
 vcfseln cfseln 0 pulse({vdd} 0 {3.5*per} 1n 1n {per-1n} {2*per})
-xirun run runn vddb 0 sg13g2_buf_2
+xirun run runn vddb 0 sg13g2_inv_2
 xicfsel cfsel cfseln vddb 0 sg13g2_inv_2
 xlow low vddb vddb 0 sg13g2_inv_1
 
@@ -41,8 +41,8 @@ xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 .save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2)
 
 .control
-* 24 active periods
-tran 100n 225u
+* 24 active periods and the clk edge after them
+tran 100n 226u
 let vdd = v(vdd)
 let clk = v(clk)
 let ph1 = v(ph1)

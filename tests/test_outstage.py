@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+import synthetic
+from scalp import outstage
+
+VDD = 1.2
+PERIODS = 26
+
+
+def bench(cfa=0.002, cfb=-0.001, dips=None, settle=0.0):
+    """Output stage run: +0.3 V for periods 1 to 8, -0.3 V for 9 to 16, then the offsets."""
+    period = np.arange(1, PERIODS + 1)
+    holders = (period % 2).astype(float)
+    out = np.where(period <= 8, 0.3, np.where(period <= 16, -0.3, np.where(holders > 0, cfb, cfa)))
+    data = synthetic.transient({"vout": out, "cfsel": holders}, vdd=VDD)
+    data["cfsel"] = data["cfsel"] * VDD
+    time = data["time"]
+    index = np.floor(time / synthetic.PERIOD).astype(int) - 3
+    phase = np.mod(time, synthetic.PERIOD)
+    active = (index >= 0) & (index < PERIODS)
+    level = np.where(active, out[np.clip(index, 0, PERIODS - 1)], 0.0)
+    # vout approaches its value during ph2 and holds it until the next ph2; a settling error is
+    # a ramp through the microsecond before the strobe
+    data["vout"] = data["vcm"] + level + settle * np.clip((phase - (synthetic.PERIOD - 90e-9)) / 1e-6, -1, 0)
+    data["ph2e"] = synthetic.square(time, synthetic.PERIOD / 2 + 50e-9, synthetic.PERIOD - 90e-9, VDD)
+    data["v2"] = data["vcm"]
+    s3 = np.full(time.shape, 0.3)
+    for active_period, value in (dips or {}).items():
+        at = (active_period + 2 + 0.6) * synthetic.PERIOD
+        s3[np.argmin(np.abs(time - at))] = value
+    data["s3"] = s3
+    return data
+
+
+def test_figures():
+    values = outstage.figures(bench(dips={3: 0.2, 12: 0.12, 20: 0.25}), VDD)
+    assert values["s3_min_v"] == pytest.approx(0.12)
+    assert values["s3_min_first_v"] == pytest.approx(0.2)
+    assert values["s3_min_second_v"] == pytest.approx(0.12)
+    assert values["s3_min_zero_v"] == pytest.approx(0.25)
+    assert values["out_first_mv"] == pytest.approx(300.0)
+    assert values["out_second_mv"] == pytest.approx(-300.0)
+    assert values["offset_cfa_mv"] == pytest.approx(2.0)
+    assert values["offset_cfb_mv"] == pytest.approx(-1.0)
+    assert values["offset_cf_diff_mv"] == pytest.approx(3.0)
+    assert values["settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_capacitors_in_both_orders():
+    values = outstage.figures(bench(cfa=-0.001, cfb=0.002), VDD)
+    assert values["offset_cfa_mv"] == pytest.approx(-1.0)
+    assert values["offset_cfb_mv"] == pytest.approx(2.0)
+
+
+def test_settling_error_is_the_change_before_the_strobe():
+    assert outstage.figures(bench(settle=0.5e-3), VDD)["settle_mv"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_short_run_fails():
+    data = bench()
+    cut = data["time"] < 20 * synthetic.PERIOD
+    data = {name: column[cut] for name, column in data.items()}
+    with pytest.raises(outstage.OutstageError, match="needed"):
+        outstage.figures(data, VDD)

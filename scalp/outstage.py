@@ -53,12 +53,11 @@ def figures(data, vdd):
     for name, periods in SEGMENTS.items():
         values[f"s3_min_{name}_v"] = segment_min(data, "s3", starts, periods)
 
-    settle = []
+    # the first period of a segment carries the step between segments, so it is left out
     for name, periods in SEGMENTS.items():
         outputs, changes = strobe_outputs(data, vdd, starts, periods)
         values[f"out_{name}_mv"] = float(np.mean(outputs[1:])) * 1e3
-        settle.append(np.abs(changes))
-    values["settle_mv"] = float(np.max(np.concatenate(settle))) * 1e3
+        values[f"settle_{name}_mv"] = float(np.max(np.abs(changes[1:]))) * 1e3
 
     edges = sampling.periods(data, vdd)
     if edges.size < max(OFFSET_PERIODS):

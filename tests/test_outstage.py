@@ -44,7 +44,7 @@ def test_figures():
     assert values["offset_cfa_mv"] == pytest.approx(2.0)
     assert values["offset_cfb_mv"] == pytest.approx(-1.0)
     assert values["offset_cf_diff_mv"] == pytest.approx(3.0)
-    assert values["settle_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["settle_zero_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_capacitors_in_both_orders():
@@ -54,7 +54,9 @@ def test_capacitors_in_both_orders():
 
 
 def test_settling_error_is_the_change_before_the_strobe():
-    assert outstage.figures(bench(settle=0.5e-3), VDD)["settle_mv"] == pytest.approx(0.5, rel=0.05)
+    values = outstage.figures(bench(settle=0.5e-3), VDD)
+    for name in ("first", "second", "zero"):
+        assert values[f"settle_{name}_mv"] == pytest.approx(0.5, rel=0.05)
 
 
 def test_short_run_fails():

@@ -3,6 +3,9 @@ output stage with its phases, trim dac and sar load, v2 driven per half as integ
 .include bench/stimulus.spice
 .include ip/outstage.spice
 
+* the integration of the whole-filter decks
+.option method=trap reltol=3e-4 rshunt=1e15
+
 * full scale at the output, and the sign of the first segment
 .param fs={vdd < 1.1 ? 0.25 : 0.3}
 .param sign=1
@@ -38,7 +41,7 @@ xo v2 vout vcm vcmi vcmi xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cf
 xlt t0 vddb vddb 0 sg13g2_inv_1
 xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 
-.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2)
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi)
 
 .control
 * 24 active periods and the clk edge after them
@@ -54,8 +57,9 @@ let sar = v(sar)
 let vcm = v(vcm)
 let s3 = v(xo.s3)
 let v2 = v(v2)
+let vcmi = v(vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2
+wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import sampling, trim, waves
 
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2", "vcmi")
 SEGMENTS = {"first": range(1, 9), "second": range(9, 17), "zero": range(17, 25)}
 # offsets from the last six zero-input periods, three on each feedback capacitor
 OFFSET_PERIODS = range(19, 25)
@@ -32,7 +32,7 @@ def segment_min(data, name, starts, periods):
     return float(data[name][inside].min())
 
 
-def strobe_outputs(data, vdd, starts, periods):
+def strobe_outputs(data, vdd, starts, periods, name="vout"):
     """vout - vcm at the strobe of each period, and its change over the microsecond before."""
     falls = sampling.edges(data, "ph2e", "fall", vdd, after=starts[0])
     values, changes = [], []
@@ -41,7 +41,7 @@ def strobe_outputs(data, vdd, starts, periods):
         if inside.size != 1:
             raise OutstageError(f"period {period} holds {inside.size} strobes")
         strobe = inside[0]
-        now, before = sampling.sample(data, "vout", [strobe, strobe - SETTLE_WINDOW])
+        now, before = sampling.sample(data, name, [strobe, strobe - SETTLE_WINDOW])
         values.append(now - sampling.sample(data, "vcm", [strobe])[0])
         changes.append(now - before)
     return np.array(values), np.array(changes)
@@ -58,6 +58,8 @@ def figures(data, vdd):
         outputs, changes = strobe_outputs(data, vdd, starts, periods)
         values[f"out_{name}_mv"] = float(np.mean(outputs[1:])) * 1e3
         values[f"settle_{name}_mv"] = float(np.max(np.abs(changes[1:]))) * 1e3
+        _, drift = strobe_outputs(data, vdd, starts, periods, name="vcmi")
+        values[f"vcmi_drift_{name}_mv"] = float(np.max(np.abs(drift[1:]))) * 1e3
 
     edges = sampling.periods(data, vdd)
     if edges.size < max(OFFSET_PERIODS):
@@ -66,7 +68,8 @@ def figures(data, vdd):
     held = sampling.held_output(data, edges)[chosen]
     holders = sampling.level(data, "cfsel", edges, vdd)[chosen]
     cfa, cfb = trim.split_offsets(held, holders)
-    strobed, _ = strobe_outputs(data, vdd, starts, OFFSET_PERIODS)
+    # the output transferred in ph2 of one period is held by the sar load in ph1 of the next
+    strobed, _ = strobe_outputs(data, vdd, starts, [period - 1 for period in OFFSET_PERIODS])
     values.update({
         "offset_cfa_mv": cfa * 1e3,
         "offset_cfb_mv": cfb * 1e3,

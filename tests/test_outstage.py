@@ -8,23 +8,30 @@ VDD = 1.2
 PERIODS = 26
 
 
-def bench(cfa=0.002, cfb=-0.001, dips=None, settle=0.0):
-    """Output stage run: +0.3 V for periods 1 to 8, -0.3 V for 9 to 16, then the offsets."""
+def bench(cfa=0.002, cfb=-0.001, dips=None, settle=0.0, held_shift=0.0):
+    """Output stage run: +0.3 V for periods 1 to 8, -0.3 V for 9 to 16, then the offsets.
+
+    out[p] is transferred in ph2 of period p and held by the sar load in ph1 of period p + 1.
+    """
     period = np.arange(1, PERIODS + 1)
     holders = (period % 2).astype(float)
-    out = np.where(period <= 8, 0.3, np.where(period <= 16, -0.3, np.where(holders > 0, cfb, cfa)))
-    data = synthetic.transient({"vout": out, "cfsel": holders}, vdd=VDD)
+    receiver = ((period + 1) % 2).astype(bool)
+    out = np.where(period <= 8, 0.3, np.where(period <= 16, -0.3, np.where(receiver, cfb, cfa)))
+    held = np.concatenate([[0.0], out[:-1]]) + held_shift
+    data = synthetic.transient({"vout": held, "cfsel": holders}, vdd=VDD)
     data["cfsel"] = data["cfsel"] * VDD
     time = data["time"]
     index = np.floor(time / synthetic.PERIOD).astype(int) - 3
     phase = np.mod(time, synthetic.PERIOD)
     active = (index >= 0) & (index < PERIODS)
-    level = np.where(active, out[np.clip(index, 0, PERIODS - 1)], 0.0)
-    # vout approaches its value during ph2 and holds it until the next ph2; a settling error is
-    # a ramp through the microsecond before the strobe
+    current = np.where(active, out[np.clip(index, 0, PERIODS - 1)], 0.0)
+    previous = np.where(active, held[np.clip(index, 0, PERIODS - 1)], 0.0)
+    level = np.where(phase >= synthetic.PERIOD / 2, current, previous)
+    # a settling error is a ramp through the microsecond before the strobe
     data["vout"] = data["vcm"] + level + settle * np.clip((phase - (synthetic.PERIOD - 90e-9)) / 1e-6, -1, 0)
     data["ph2e"] = synthetic.square(time, synthetic.PERIOD / 2 + 50e-9, synthetic.PERIOD - 90e-9, VDD)
     data["v2"] = data["vcm"]
+    data["vcmi"] = np.full(time.shape, 0.3)
     s3 = np.full(time.shape, 0.3)
     for active_period, value in (dips or {}).items():
         at = (active_period + 2 + 0.6) * synthetic.PERIOD
@@ -45,6 +52,12 @@ def test_figures():
     assert values["offset_cfb_mv"] == pytest.approx(-1.0)
     assert values["offset_cf_diff_mv"] == pytest.approx(3.0)
     assert values["settle_zero_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["strobe_to_held_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_output_against_the_strobe_of_the_period_before():
+    values = outstage.figures(bench(held_shift=0.0004), VDD)
+    assert values["strobe_to_held_mv"] == pytest.approx(0.4)
 
 
 def test_capacitors_in_both_orders():

@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * clk and phases, each from a kit inverter fed by a 0.2 ns edge
-* sharper source edges share fewer solver points with the inverters' own edges; the 50% crossings are unchanged
-vclkn clkn 0 pulse({vdd} 0 0.4n 0.2n 0.2n {per/2-0.2n} {per})
+* sharper source edges share fewer solver points with the inverters' own edges.
+* clk rises and falls with the sar reset's edges, 20 ns into each gap, so the two share one cluster of time steps
+vclkn clkn 0 pulse({vdd} 0 19.9n 0.2n 0.2n {per/2-50.2n} {per})
 vph1n ph1n 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-100.2n} {per})
 vph1en ph1en 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-140.2n} {per})
 vph2n ph2n 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-100.2n} {per})

@@ -1,5 +1,5 @@
-* cascode bias generator and summing-node reference
-.subckt bias ibias vbp vcp vcn vbn vcmi vdd vss
+* cascode bias generator and summing-node references
+.subckt bias ibias vbp vcp vcn vbn vcmi vret vdd vss
 
 * every branch is a mirror of the external ibias, so there is no zero-current state to start from
 
@@ -26,14 +26,39 @@ xmn3 vcn vcn vss vss sg13_lv_nmos w=0.18u l=2u ng=1
 xmn4 vcp ibias vss vss sg13_lv_nmos w=1.3333u l=4u ng=1
 xmp3 vcp vcp vdd vdd sg13_lv_pmos w=0.2u l=1u ng=1
 
-* summing-node reference, one unit into a long nmos diode, about 0.3 v at tt
-xmp4 vcmi vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
-xmn5 vcmi vcmi vss vss sg13_lv_nmos w=0.9u l=4u ng=1
+* ota input reference, 0.3 vdd from ten equal rhigh units (7 over 3), 0.324 to 0.396 v.
+* A diode reference moved from 0.39 v at ss -40 c to 0.26 v at ff 105 c; the ratio holds at
+* every corner and stays under the 0.40 v that the ota input headroom allows at 1.08 v.
+* 120 kohm units (88 squares), 1 ua at 1.2 v
+xrt1 vdd rv1 vss rhigh w=0.5u l=44u
+xrt2 rv1 rv2 vss rhigh w=0.5u l=44u
+xrt3 rv2 rv3 vss rhigh w=0.5u l=44u
+xrt4 rv3 rv4 vss rhigh w=0.5u l=44u
+xrt5 rv4 rv5 vss rhigh w=0.5u l=44u
+xrt6 rv5 rv6 vss rhigh w=0.5u l=44u
+xrt7 rv6 vcmi vss rhigh w=0.5u l=44u
+xrb1 vcmi rv7 vss rhigh w=0.5u l=44u
+xrb2 rv7 rv8 vss rhigh w=0.5u l=44u
+xrb3 rv8 vss vss rhigh w=0.5u l=44u
+* about 1.5 pf, the divider's 250 kohm gives 0.4 us
+xc1 vcmi vss cap_cmim w=32u l=32u
 
-* vcmi decoupling, about 2.9 pf
-xc0 vcmi vss cap_cmim w=44u l=44u
+* return reference, vcmi through a unity-gain follower, so the charge that the reset, return and
+* sampling switches put back never reaches the ota inputs
+* tail one unit, 1 ua
+xmp5 rtail vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
+* pmos pair at gm/id about 20, 10 us each
+xmp6 rm vcmi rtail vdd sg13_lv_pmos w=4u l=1u ng=1
+xmp7 vret vret rtail vdd sg13_lv_pmos w=4u l=1u ng=1
+xmn7 rm rm vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+xmn8 vret rm vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* about 2.9 pf, holds vret through each return; the follower restores it within 0.5 us
+xc0 vret vss cap_cmim w=44u l=44u
+
 * est. plate
-cp0 vcmi vss 1f
+cp0 vret vss 1f
+cp1 vcmi vss 1f
 * est. wire
 cwvcmi vcmi vss 10f
+cwvret vret vss 10f
 .ends bias

@@ -1,8 +1,8 @@
 * scalp top level
 .subckt scalp vin vcm ibias clk ph1 ph2 ph1e ph2e rst_n vout cal_done trim0 trim1 trim2 trim3 trim4 vdd vss
 
-* bias and summing-node reference
-xb ibias vbp vcp vcn vbn vcmi vdd vss bias
+* bias and summing-node references
+xb ibias vbp vcp vcn vbn vcmi vret vdd vss bias
 
 * input tied to vcm while calibrating
 xcali cal_b cal vdd vss sg13g2_inv_1
@@ -12,17 +12,17 @@ cwfin fin vss 5f
 
 * switch controls
 xpg ph1 ph2 ph1e ph2e run selp seln cfsel
-+  p1 p1_b p2 p2_b e1 e1_b e2 e2_b z z_b p1z p1z_b p2z p2z_b e1z e1z_b e2z e2z_b
-+  ap0s ap0s_b ap0se ap0se_b ap0d ap0d_b ap0dz ap0dz_b ap1s ap1s_b ap1se ap1se_b ap1d ap1d_b ap1dz ap1dz_b
-+  an0s an0s_b an0se an0se_b an0d an0d_b an0dz an0dz_b an1s an1s_b an1se an1se_b an1d an1d_b an1dz an1dz_b
++  z z_b p1 p1_b p2 p2_b e1 e1_b e2 e2_b p1z p1z_b p2z p2z_b e1z e1z_b park park_b
++  ap0s ap0s_b ap1s ap1s_b ap0se ap0se_b ap1se ap1se_b ap0dz ap0dz_b ap1dz ap1dz_b
++  an0s an0s_b an1s an1s_b an0se an0se_b an1se an1se_b an0dz an0dz_b an1dz an1dz_b
 +  cfaon cfaon_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b vdd vss phasegen
 
 * filter
-xi1 fin v2 v1 vcm vcmi e1 e1_b e2z e2z_b p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b
+xi1 fin v2 v1 vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
 +  vbp vcp vcn vbn vdd vss integ1
-xi2 v1 v2 vcm vcmi p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b
-+  ap0s ap0s_b ap0se ap0se_b ap0d ap0d_b ap0dz ap0dz_b ap1s ap1s_b ap1se ap1se_b ap1d ap1d_b ap1dz ap1dz_b
-+  an0s an0s_b an0se an0se_b an0d an0d_b an0dz an0dz_b an1s an1s_b an1se an1se_b an1d an1d_b an1dz an1dz_b
+xi2 v1 v2 vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
++  ap0s ap0s_b ap0se ap0dz ap0dz_b ap1s ap1s_b ap1se ap1dz ap1dz_b
++  an0s an0s_b an0se an0dz an0dz_b an1s an1s_b an1se an1dz an1dz_b
 +  vbp vcp vcn vbn vdd vss integ2
 xo v2 vout vcm vcmi xfer e1z e1z_b p2 p2_b cfaon cfaon_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b z z_b
 +  vbp vcp vcn vbn vdd vss outstage

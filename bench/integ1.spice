@@ -1,0 +1,83 @@
+integ1 charge balance with a full-scale input and v2 switched per half
+
+.include bench/phases.spice
+.include ip/integ1.spice
+.include ip/integ2.spice
+
+* vin held at vcm + in_sign fs; v2 at the level that balances each half (g/c = 1), so v1p - v1n
+* drifts only by the charge errors. v2 changes in the gap before each phase.
+* For the first six periods v2 is pushed the other way, so that v1p and v1n start the balanced
+* part at about vcm -/+ fs, the levels of a settled full-scale input.
+.param in_sign=1
+.param din={in_sign*fs}
+.param bump={din*(5.4/6-0.4)/0.4+din}
+vvin vins 0 {vdd/2+din}
+rvin vins vin 1k
+vv2 v2t 0 pulse({vdd/2-din} {vdd/2+din} {per/2-25n} 1n 1n {per/2-1n} {per})
+vpre v2s v2t pwl(0 0
++ {1*per-25n} {0}
++ {1*per-25n+1n} {+bump}
++ {1*per+per/2-25n} {+bump}
++ {1*per+per/2-25n+1n} {-bump}
++ {2*per-25n} {-bump}
++ {2*per-25n+1n} {+bump}
++ {2*per+per/2-25n} {+bump}
++ {2*per+per/2-25n+1n} {-bump}
++ {3*per-25n} {-bump}
++ {3*per-25n+1n} {+bump}
++ {3*per+per/2-25n} {+bump}
++ {3*per+per/2-25n+1n} {-bump}
++ {4*per-25n} {-bump}
++ {4*per-25n+1n} {+bump}
++ {4*per+per/2-25n} {+bump}
++ {4*per+per/2-25n+1n} {-bump}
++ {5*per-25n} {-bump}
++ {5*per-25n+1n} {+bump}
++ {5*per+per/2-25n} {+bump}
++ {5*per+per/2-25n+1n} {-bump}
++ {6*per-25n} {-bump}
++ {6*per-25n+1n} {+bump}
++ {6*per+per/2-25n} {+bump}
++ {6*per+per/2-25n+1n} {-bump}
++ {7*per-25n} {-bump}
++ {7*per-24n} 0)
+rv2 v2s v2 1k
+
+xdut vin v2 v1 vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
++  vbp vcp vcn vbn vdd 0 integ1
+
+* load on v1: integ2 with its four a copies, its own output on an estimated load standing for
+* the output stage and integ1's c plates
+xload v1 v2x vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
++  ap0s ap0s_b ap0se ap0dz ap0dz_b ap1s ap1s_b ap1se ap1dz ap1dz_b
++  an0s an0s_b an0se an0dz an0dz_b an1s an1s_b an1se an1dz an1dz_b
++  vbp vcp vcn vbn vdd 0 integ2
+cv2x v2x 0 1.4p
+
+.save v(vdd) v(ph1) v(ph2) v(ph1e) v(ph2e) v(run) v(vin) v(vcm) v(v1) v(v2) v(vcmi) v(vret)
++  v(xdut.s1) v(xdut.dpt) v(xdut.dpb) v(xdut.dnt) v(xdut.dnb)
+
+.control
+* 21 periods, run from period 1, balanced from period 7
+tran 100n 175u
+let vdd = v(vdd)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+let ph1e = v(ph1e)
+let ph2e = v(ph2e)
+let run = v(run)
+let x = v(v2)
+let vcm = v(vcm)
+let y = v(v1)
+let s = v(xdut.s1)
+let tp = v(xdut.dpt)
+let bp = v(xdut.dpb)
+let tn = v(xdut.dnt)
+let bn = v(xdut.dnb)
+let vcmi = v(vcmi)
+let vret = v(vret)
+set wr_singlescale
+set wr_vecnames
+wrdata integ.dat vdd ph1 ph2 ph1e ph2e run x vcm y s tp bp tn bn vcmi vret
+.endc
+.end

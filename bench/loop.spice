@@ -11,7 +11,7 @@ loop gain of each ota in its integrating-phase loop
 vsup vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 vvcm vcmsrc 0 {vdd/2}
 rvcm vcmsrc vcm 1k
 vvin vinsrc 0 {vdd/2}
@@ -21,20 +21,22 @@ rvin vinsrc vin 1k
 xon on 0 vdd 0 sg13g2_inv_1
 xonb onb vdd vdd 0 sg13g2_inv_1
 
-* integ1 in ph1
+* integ1 in ph1: summing-side and return switches are nmos alone (1u/0.5u), g's input switch is the
+* small gate, v1 carries the open park switch and the sampling a copy
 xota1 vcmi s1 o1 vbp vcp vcn vbn vdd 0 ota
 xg s1 gl cap_cmim w=16.3u l=16.3u
-xsg gl vin on onb vdd 0 tgate
-xsdt s1 dpt on onb vdd 0 tgate
+xsg gl vin on onb vdd 0 tgate nw=0.3u nl=0.5u pw=1.2u pl=0.5u
+xsdt dpt on s1 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xd dpt dpb cap_cmim w=59.9u l=59.9u
 xsdb dpb v1 on onb vdd 0 tgate
-xscr s1 cpr on onb vdd 0 tgate
+xscr cpr on s1 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xcp cpr cpl cap_cmim w=16.3u l=16.3u
 xscl cpl vcm on onb vdd 0 tgate
-xsz1 s1 vcmi onb on vdd 0 tgate
+xsz1 s1 0 vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xpark1 v1 vcm onb on vdd 0 tgate
 xsal v1 al on onb vdd 0 tgate
 xa1 ar al cap_cmim w=23u l=23u
-xsar ar vcmi on onb vdd 0 tgate
+xsar ar on vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
 * est. plate
 cpgt s1 0 1f
 cpgb gl 0 21f
@@ -53,25 +55,26 @@ lbr1 fb1 s1 1meg
 vinj1 v1 o1 dc 0 ac 0
 iinj1 0 o1 dc 0 ac 0
 
-* integ2 in ph1
+* integ2 in ph1, switches as in integ1; the delivering a copy reaches s2 through an nmos alone
 xota2 vcmi s2 o2 vbp vcp vcn vbn vdd 0 ota
-xsbt s2 bpt on onb vdd 0 tgate
+xsbt bpt on s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xb bpt bpb cap_cmim w=57.7u l=57.7u
 xsbb bpb v2 on onb vdd 0 tgate
-xsfr s2 fpr on onb vdd 0 tgate
+xsfr fpr on s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xf fpr fpl cap_cmim w=23u l=23u
 xsfl fpl v2 on onb vdd 0 tgate
-xsdr s2 adr on onb vdd 0 tgate
+xsdr adr on s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xad adr adl cap_cmim w=23u l=23u
 xsdl adl vcm on onb vdd 0 tgate
-xsz2 s2 vcmi onb on vdd 0 tgate
-* loads on v2: cs of outstage with xfer at vcmi, cp of integ1 into s1
+xsz2 s2 0 vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xpark2 v2 vcm onb on vdd 0 tgate
+* loads on v2: cs of outstage with xfer at vret, cp of integ1 into s1
 xcs2 xf2 v2 cap_cmim w=20u l=20u
-xse1 xf2 vcmi on onb vdd 0 tgate
+xse1 xf2 vret on onb vdd 0 tgate
 xdac2 xf2 0 cap_cmim w=6.8u l=6.8u
 xscl2 v2 cpl2 on onb vdd 0 tgate
 xcp2 cpr2 cpl2 cap_cmim w=16.3u l=16.3u
-xscr2 cpr2 vcmi on onb vdd 0 tgate
+xscr2 cpr2 on vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
 * est. plate
 cpbt bpt 0 1f
 cpbb bpb 0 251f
@@ -105,9 +108,9 @@ xsfb3 cfb3 vout3 on onb vdd 0 tgate
 xsoff3a s3 cfo3t onb on vdd 0 tgate
 xsoff3b cfo3b vout3 onb on vdd 0 tgate
 xcfo3 cfo3t cfo3b cap_cmim w=28.2u l=28.2u
-xsclr3a cfo3t vcmi on onb vdd 0 tgate
+xsclr3a cfo3t vret on onb vdd 0 tgate
 xsclr3b cfo3b vcm on onb vdd 0 tgate
-xsz3 s3 vcmi onb on vdd 0 tgate
+xsz3 s3 vret onb on vdd 0 tgate
 xhold3 vout3 0 cap_cmim w=73u l=73u
 * est. plate
 cpcs3t xf3 0 1f
@@ -123,22 +126,22 @@ lbr3 fb3 s3 1meg
 vinj3 vout3 o3 dc 0 ac 0
 iinj3 0 o3 dc 0 ac 0
 
-* outstage hold in ph1: cf alone in feedback, xfer at vcmi, sar load behind its gate
+* outstage hold in ph1: cf alone in feedback, xfer at vret, sar load behind its gate
 xota4 vcmi s4 o4 vbp vcp vcn vbn vdd 0 ota
 xcs4 xf4 cs4l cap_cmim w=20u l=20u
 vcs4 cs4l vcm dc 0
 xdac4 xf4 0 cap_cmim w=6.8u l=6.8u
 xsx4 xf4 s4 onb on vdd 0 tgate
-xse4 xf4 vcmi on onb vdd 0 tgate
+xse4 xf4 vret on onb vdd 0 tgate
 xsft4 s4 cft4 on onb vdd 0 tgate
 xcf4 cft4 cfb4 cap_cmim w=28.2u l=28.2u
 xsfb4 cfb4 vout4 on onb vdd 0 tgate
 xsoff4a s4 cfo4t onb on vdd 0 tgate
 xsoff4b cfo4b vout4 onb on vdd 0 tgate
 xcfo4 cfo4t cfo4b cap_cmim w=28.2u l=28.2u
-xsclr4a cfo4t vcmi on onb vdd 0 tgate
+xsclr4a cfo4t vret on onb vdd 0 tgate
 xsclr4b cfo4b vcm on onb vdd 0 tgate
-xsz4 s4 vcmi onb on vdd 0 tgate
+xsz4 s4 vret onb on vdd 0 tgate
 xhold4 vout4 0 cap_cmim w=73u l=73u
 xssar vout4 sar on onb vdd 0 tgate
 xsar sar 0 cap_cmim w=36.5u l=36.5u

@@ -130,7 +130,7 @@ def references(data, vdd):
     vcmi = waves.at(time, data["vcmi"], ends) - rest["vcmi"]
     vret = waves.at(time, data["vret"], ends) - rest["vret"]
     offset = waves.at(time, data["vret"], ends) - waves.at(time, data["vcmi"], ends)
-    return ends, vcmi, vret, offset
+    return ends, vcmi, vret, offset, rest["vcmi"]
 
 
 def largest(values):
@@ -147,7 +147,7 @@ def figures(data, vdd, plate, damping=0.0, input_plate=0.0, settle=4):
     active = data["time"] >= start
     s_min = float(np.min(data["s"][active]))
     s_max = float(np.max(data["s"][active]))
-    _, vcmi, vret, offset = references(data, vdd)
+    _, vcmi, vret, offset, level = references(data, vdd)
     return {
         "drift_mv": abs(mean) * 1e3,
         "drift_signed_mv": mean * 1e3,
@@ -156,6 +156,7 @@ def figures(data, vdd, plate, damping=0.0, input_plate=0.0, settle=4):
         "s_max_v": s_max,
         "s_rail_margin_v": min(s_min, vdd - s_max),
         "idle_loss_fc": idle_loss(data, vdd, plate) * 1e15,
+        "vcmi_v": level,
         "vcmi_err_mv": largest(vcmi) * 1e3,
         "vret_err_mv": largest(vret) * 1e3,
         "vx_mv": largest(offset) * 1e3,
@@ -181,7 +182,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = waves.read(folder / args.file, COLUMNS)
     vdd = supply(data)
-    ends, vcmi, vret, offset = references(data, vdd)
+    ends, vcmi, vret, offset, _ = references(data, vdd)
     for end, error_i, error_r, between in zip(ends, vcmi, vret, offset):
         print(f"phase end {end * 1e6:9.3f} us: vcmi {error_i * 1e3:+8.4f} mV, "
               f"vret {error_r * 1e3:+8.4f} mV, vret - vcmi {between * 1e3:+8.4f} mV")

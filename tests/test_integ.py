@@ -130,6 +130,7 @@ def test_summing_node_extremes_in_both_orders():
 def test_reference_error_at_phase_end_in_both_orders():
     early = integ.figures(bench(bump=(ph1e_end(3), 2e-3)), VDD, PLATE)
     late = integ.figures(bench(bump=(ph1e_end(11), -3e-3)), VDD, PLATE)
+    assert early["vcmi_v"] == pytest.approx(0.324)
     assert early["vcmi_err_mv"] == pytest.approx(2.0, rel=1e-3)
     assert late["vcmi_err_mv"] == pytest.approx(-3.0, rel=1e-3)
     assert early["vx_mv"] == pytest.approx(-1.0 - 2.0, rel=1e-3)

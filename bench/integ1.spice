@@ -6,8 +6,9 @@ integ1 charge balance with a full-scale input and v2 switched per half
 
 * vin held at vcm + in_sign fs; v2 at the level that balances each half (g/c = 1), so v1p - v1n
 * drifts only by the charge errors. v2 changes in the gap before each phase.
-* For the first six periods v2 is pushed the other way, so that v1p and v1n start the balanced
-* part at about vcm -/+ fs, the levels of a settled full-scale input.
+* Periods 1 to 8 run balanced with v1 near vcm. In periods 9 to 14 v2 is pushed the other way,
+* so that from period 15 v1p and v1n sit near vcm -/+ fs, the levels of a settled full-scale
+* input, where the ota's finite gain adds to the drift and the summing node swings most.
 .param in_sign=1
 .param din={in_sign*fs}
 .param bump={din*(5.4/6-0.4)/0.4+din}
@@ -15,32 +16,32 @@ vvin vins 0 {vdd/2+din}
 rvin vins vin 1k
 vv2 v2t 0 pulse({vdd/2-din} {vdd/2+din} {per/2-25n} 1n 1n {per/2-1n} {per})
 vpre v2s v2t pwl(0 0
-+ {1*per-25n} {0}
-+ {1*per-25n+1n} {+bump}
-+ {1*per+per/2-25n} {+bump}
-+ {1*per+per/2-25n+1n} {-bump}
-+ {2*per-25n} {-bump}
-+ {2*per-25n+1n} {+bump}
-+ {2*per+per/2-25n} {+bump}
-+ {2*per+per/2-25n+1n} {-bump}
-+ {3*per-25n} {-bump}
-+ {3*per-25n+1n} {+bump}
-+ {3*per+per/2-25n} {+bump}
-+ {3*per+per/2-25n+1n} {-bump}
-+ {4*per-25n} {-bump}
-+ {4*per-25n+1n} {+bump}
-+ {4*per+per/2-25n} {+bump}
-+ {4*per+per/2-25n+1n} {-bump}
-+ {5*per-25n} {-bump}
-+ {5*per-25n+1n} {+bump}
-+ {5*per+per/2-25n} {+bump}
-+ {5*per+per/2-25n+1n} {-bump}
-+ {6*per-25n} {-bump}
-+ {6*per-25n+1n} {+bump}
-+ {6*per+per/2-25n} {+bump}
-+ {6*per+per/2-25n+1n} {-bump}
-+ {7*per-25n} {-bump}
-+ {7*per-24n} 0)
++ {9*per-25n} 0
++ {9*per-25n+1n} {+bump}
++ {9*per+per/2-25n} {+bump}
++ {9*per+per/2-25n+1n} {-bump}
++ {10*per-25n} {-bump}
++ {10*per-25n+1n} {+bump}
++ {10*per+per/2-25n} {+bump}
++ {10*per+per/2-25n+1n} {-bump}
++ {11*per-25n} {-bump}
++ {11*per-25n+1n} {+bump}
++ {11*per+per/2-25n} {+bump}
++ {11*per+per/2-25n+1n} {-bump}
++ {12*per-25n} {-bump}
++ {12*per-25n+1n} {+bump}
++ {12*per+per/2-25n} {+bump}
++ {12*per+per/2-25n+1n} {-bump}
++ {13*per-25n} {-bump}
++ {13*per-25n+1n} {+bump}
++ {13*per+per/2-25n} {+bump}
++ {13*per+per/2-25n+1n} {-bump}
++ {14*per-25n} {-bump}
++ {14*per-25n+1n} {+bump}
++ {14*per+per/2-25n} {+bump}
++ {14*per+per/2-25n+1n} {-bump}
++ {15*per-25n} {-bump}
++ {15*per-24n} 0)
 rv2 v2s v2 1k
 
 xdut vin v2 v1 vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
@@ -58,8 +59,8 @@ cv2x v2x 0 1.4p
 +  v(xdut.s1) v(xdut.dpt) v(xdut.dpb) v(xdut.dnt) v(xdut.dnb)
 
 .control
-* 21 periods, run from period 1, balanced from period 7
-tran 100n 175u
+* 23 periods, run from period 1
+tran 100n 191.667u
 let vdd = v(vdd)
 let ph1 = v(ph1)
 let ph2 = v(ph2)

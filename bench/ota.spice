@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 vsupo vddo 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 
 * servo holds out at tgt at dc through a 1 gohm, 1 f low-pass, so ac and tran see the open loop
 * its reference is ground, because any current into vcmi would move the ota input

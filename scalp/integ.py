@@ -87,28 +87,49 @@ def residuals(dy, dx, plate, damping, input_plate):
     return ((plate + damping) * dy[1:] - plate * dy[:-1] - input_plate * dx[:-1]) / plate
 
 
-def drift(data, vdd, plate, damping=0.0, input_plate=0.0, settle=4):
-    """Mean residual per period in volts, over the periods from settle on, and their count."""
+def drift(data, vdd, plate, damping=0.0, input_plate=0.0, first=5, last=None):
+    """Mean residual per period in volts over periods first to last, and their count.
+
+    Period 1 is the first after run rises; the residual of period k is the charge that it adds.
+    """
     if plate <= 0:
         raise IntegError("the integrating plate must be positive")
-    first, second = phase_ends(data, vdd)
+    if first < 2:
+        raise IntegError("the first residual belongs to period 2")
+    ends_p, ends_n = phase_ends(data, vdd)
     time = data["time"]
-    ends_p = first - BEFORE_END
-    ends_n = second - BEFORE_END
+    ends_p = ends_p - BEFORE_END
+    ends_n = ends_n - BEFORE_END
     dy = waves.at(time, data["y"], ends_p) - waves.at(time, data["y"], ends_n)
     dx = waves.at(time, data["x"], ends_p) - waves.at(time, data["x"], ends_n)
-    error = residuals(dy, dx, plate, damping, input_plate)[settle:]
+    error = residuals(dy, dx, plate, damping, input_plate)
+    stop = error.size if last is None else last - 1
+    if stop > error.size:
+        raise IntegError(f"period {last} is not in the run, which has {error.size + 1}")
+    error = error[first - 2:stop]
     if error.size < 4:
-        raise IntegError(f"{error.size} settled periods, at least 4 needed")
+        raise IntegError(f"{error.size} periods to average, at least 4 needed")
     return float(np.mean(error)), error.size
 
 
-def idle_loss(data, vdd, plate):
+def period_start(data, vdd, period):
+    """Time at which period (counted from 1 after run rises) begins, at the end of the one before."""
+    if period <= 1:
+        return run_start(data, vdd)
+    _, ends_n = phase_ends(data, vdd)
+    if period - 2 >= ends_n.size:
+        raise IntegError(f"period {period} is not in the run")
+    return float(ends_n[period - 2])
+
+
+def idle_loss(data, vdd, plate, since=None):
     """Largest charge, in coulombs, that a floating top plate gains or loses in one idle interval."""
     time = data["time"]
     worst = None
     for phase, top, bottom in (("ph1", "tp", "bp"), ("ph2", "tn", "bn")):
         for begin, end in idle_windows(data, vdd, phase):
+            if since is not None and begin < since:
+                continue
             if end <= begin:
                 raise IntegError(f"idle interval after {phase} is empty")
             charge = [plate * (waves.at(time, data[top], [t]) - waves.at(time, data[bottom], [t]))
@@ -141,26 +162,43 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def figures(data, vdd, plate, damping=0.0, input_plate=0.0, settle=4):
-    mean, count = drift(data, vdd, plate, damping, input_plate, settle)
-    start = run_start(data, vdd)
-    active = data["time"] >= start
+def figures(data, vdd, plate, damping=0.0, input_plate=0.0, windows=None, range_from=1):
+    """Figures of one run; windows maps a drift figure's name to its (first, last) periods."""
+    values = {}
+    for name, (first, last) in (windows or {"drift": (5, None)}).items():
+        mean, count = drift(data, vdd, plate, damping, input_plate, first, last)
+        values[f"{name}_mv"] = abs(mean) * 1e3
+        values[f"{name}_signed_mv"] = mean * 1e3
+        values[f"{name}_periods"] = float(count)
+    since = period_start(data, vdd, range_from)
+    active = data["time"] >= since
     s_min = float(np.min(data["s"][active]))
     s_max = float(np.max(data["s"][active]))
     _, vcmi, vret, offset, level = references(data, vdd)
-    return {
-        "drift_mv": abs(mean) * 1e3,
-        "drift_signed_mv": mean * 1e3,
-        "drift_periods": float(count),
+    values.update({
         "s_min_v": s_min,
         "s_max_v": s_max,
         "s_rail_margin_v": min(s_min, vdd - s_max),
-        "idle_loss_fc": idle_loss(data, vdd, plate) * 1e15,
+        "idle_loss_fc": idle_loss(data, vdd, plate, since) * 1e15,
         "vcmi_v": level,
         "vcmi_err_mv": largest(vcmi) * 1e3,
         "vret_err_mv": largest(vret) * 1e3,
         "vx_mv": largest(offset) * 1e3,
-    }
+    })
+    return values
+
+
+def window(text):
+    """NAME:FIRST:LAST, LAST empty for the end of the run."""
+    parts = text.split(":")
+    if len(parts) != 3 or not parts[0].isidentifier():
+        raise argparse.ArgumentTypeError(f"expected NAME:FIRST:LAST, got {text!r}")
+    try:
+        first = int(parts[1])
+        last = int(parts[2]) if parts[2] else None
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"periods must be whole numbers in {text!r}") from None
+    return parts[0], (first, last)
 
 
 def supply(data):
@@ -175,7 +213,10 @@ def main(argv=None):
     parser.add_argument("--plate-pf", type=float, required=True)
     parser.add_argument("--damping-pf", type=float, default=0.0)
     parser.add_argument("--input-pf", type=float, default=0.0)
-    parser.add_argument("--settle", type=int, default=4)
+    parser.add_argument("--drift", type=window, action="append",
+                        help="NAME:FIRST:LAST, periods over which a drift figure is averaged")
+    parser.add_argument("--range-from", type=int, default=1,
+                        help="first period of the summing-node range and the idle-plate loss")
     parser.add_argument("--file", default="integ.dat")
     args = parser.parse_args(argv)
 
@@ -186,8 +227,9 @@ def main(argv=None):
     for end, error_i, error_r, between in zip(ends, vcmi, vret, offset):
         print(f"phase end {end * 1e6:9.3f} us: vcmi {error_i * 1e3:+8.4f} mV, "
               f"vret {error_r * 1e3:+8.4f} mV, vret - vcmi {between * 1e3:+8.4f} mV")
+    windows = dict(args.drift) if args.drift else None
     values = figures(data, vdd, args.plate_pf * 1e-12, args.damping_pf * 1e-12,
-                     args.input_pf * 1e-12, args.settle)
+                     args.input_pf * 1e-12, windows, args.range_from)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -74,9 +74,37 @@ def ph1e_end(period):
 
 
 def test_drift_known_answer():
-    mean, count = integ.drift(bench(drift=50e-6), VDD, PLATE, settle=4)
+    mean, count = integ.drift(bench(drift=50e-6), VDD, PLATE, first=5)
     assert mean == pytest.approx(50e-6, rel=1e-3)
-    assert count == 11
+    assert count == 12
+
+
+def test_drift_windows_apart():
+    data = bench(periods=20)
+    # the positive half steps by 0.1 mV a period from period 11 on
+    index = np.floor(data["time"] / PERIOD)
+    first_half = np.mod(data["time"], PERIOD) < PERIOD / 2
+    parked = data["y"] == VCM
+    extra = np.where(first_half & ~parked, 100e-6 * np.clip(index - 10, 0, None), 0.0)
+    data["y"] = data["y"] + extra
+    values = integ.figures(data, VDD, PLATE, windows={"early": (2, 10), "late": (12, 19)})
+    assert values["early_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["late_mv"] == pytest.approx(0.1, rel=1e-3)
+    assert values["early_periods"] == 9
+    assert values["late_periods"] == 8
+
+
+def test_drift_window_past_the_run_fails():
+    with pytest.raises(integ.IntegError):
+        integ.drift(bench(periods=10), VDD, PLATE, first=2, last=30)
+
+
+def test_window_argument():
+    assert integ.window("drift:2:8") == ("drift", (2, 8))
+    assert integ.window("late:12:") == ("late", (12, None))
+    for text in ("drift:2", "drift:a:8", "2x:2:8"):
+        with pytest.raises(Exception):
+            integ.window(text)
 
 
 def test_drift_sign_and_factor_of_two():
@@ -118,6 +146,15 @@ def test_idle_loss_worst_in_both_orders():
     assert integ.idle_loss(late, VDD, PLATE) == pytest.approx(expected, rel=1e-3)
 
 
+def test_range_from_skips_earlier_periods():
+    data = bench(dip=(3.3e-6, -0.05))
+    assert integ.figures(data, VDD, PLATE)["s_min_v"] == pytest.approx(-0.05)
+    assert integ.figures(data, VDD, PLATE, range_from=6)["s_min_v"] == pytest.approx(0.324)
+    late = bench(losses=[(ph2_middle(3), 0.4e-3), (ph2_middle(9), 0.1e-3)])
+    assert integ.figures(late, VDD, PLATE, range_from=6)["idle_loss_fc"] == pytest.approx(
+        (PLATE + integ.TOP_PARASITIC) * 0.1e-3 * 1e15, rel=1e-3)
+
+
 def test_summing_node_extremes_in_both_orders():
     first = integ.figures(bench(dip=(3.3e-6, -0.05), peak=(9.3e-6, 0.71)), VDD, PLATE)
     second = integ.figures(bench(dip=(9.3e-6, -0.05), peak=(3.3e-6, 0.71)), VDD, PLATE)
@@ -152,7 +189,7 @@ def test_no_run_fails():
 
 def test_too_few_periods_fails():
     with pytest.raises(integ.IntegError):
-        integ.drift(bench(periods=6), VDD, PLATE, settle=4)
+        integ.drift(bench(periods=6), VDD, PLATE, first=5)
 
 
 def test_bad_plate_fails():

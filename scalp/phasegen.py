@@ -74,6 +74,29 @@ def check(data, vdd):
     return wrong, instants.size
 
 
+def park_delay(data, vdd):
+    """Shortest time from an early phase's fall to the park switch closing after it.
+
+    The park switch closes when park_b falls (its pmos) or park rises (its nmos), whichever is
+    first; every summing-side and sampling switch has opened by the early phase's fall.
+    """
+    time = data["time"]
+    early = np.sort(np.concatenate([waves.crossings(time, data[name], vdd / 2, "fall")
+                                    for name in ("e1", "e2")]))
+    closing = np.sort(np.concatenate([waves.crossings(time, data["park"], vdd / 2, "rise"),
+                                      waves.crossings(time, data["park_b"], vdd / 2, "fall")]))
+    if early.size == 0 or closing.size == 0:
+        raise PhasegenError("no early-phase fall or park closing in the run")
+    delays = []
+    for fall in early:
+        later = closing[closing > fall]
+        if later.size:
+            delays.append(later[0] - fall)
+    if not delays:
+        raise PhasegenError("the park switch never closes after an early phase")
+    return float(min(delays))
+
+
 def read(path):
     raw = waves.read(path)
     return {name.removeprefix("v(").removesuffix(")"): value for name, value in raw.items()}
@@ -88,6 +111,7 @@ def main():
     wrong, count = check(data, vdd)
     print(f"phase_samples = {count}")
     print(f"phase_errors = {wrong}")
+    print(f"park_after_early_ns = {park_delay(data, vdd) * 1e9:.6g}")
 
 
 if __name__ == "__main__":

@@ -84,3 +84,30 @@ def test_read_strips_vector_names(tmp_path):
     (tmp_path / "phasegen.dat").write_text("time v(vdd) v(ph1)\n0 1.2 0\n1e-9 1.2 1.2\n")
     data = phasegen.read(tmp_path / "phasegen.dat")
     assert set(data) == {"time", "vdd", "ph1"}
+
+
+def test_park_delay_known_answer():
+    data = bench()
+    # e1 falls at 410 ns and park rises with ph1's fall at 450 ns, each period
+    assert phasegen.park_delay(data, VDD) == pytest.approx(40e-9, abs=2e-9)
+
+
+def test_park_closing_early_is_caught():
+    data = bench()
+    time = data["time"]
+    # a park switch whose pmos closes 10 ns after e1 falls, ahead of its nmos
+    early = phasegen.functions({"ph1": square(time, 50e-9, 420e-9) > 0.5,
+                                "ph2": square(time, 550e-9, 920e-9) > 0.5,
+                                "ph1e": data["ph1e"] > 0.6, "ph2e": data["ph2e"] > 0.6,
+                                "run": data["run"] > 0.6, "selp": data["selp"] > 0.6,
+                                "seln": data["seln"] > 0.6, "cfsel": data["cfsel"] > 0.6})
+    data["park_b"] = VDD * early["park_b"].astype(float)
+    assert phasegen.park_delay(data, VDD) == pytest.approx(10e-9, abs=2e-9)
+
+
+def test_park_never_closing_fails():
+    data = bench()
+    data["park"] = np.zeros(data["time"].size)
+    data["park_b"] = np.full(data["time"].size, VDD)
+    with pytest.raises(phasegen.PhasegenError):
+        phasegen.park_delay(data, VDD)

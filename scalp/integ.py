@@ -12,7 +12,9 @@ period k, referred to the integrating plate P, is
 
 with dy and dx the positive half minus the negative half, F the damping plate and K the input
 plate (both zero for the first integrator, whose inputs are balanced by the bench). It is the
-charge error of one period over P, so for an undamped integrator it is the drift of dy.
+charge error of one period over P, so for an undamped integrator it is the drift of dy. It is
+also given as a share of the charge that the input brings in one period, S |dx| / P, with S the
+plate that carries it (c or g in the first integrator, a in the second).
 """
 
 import argparse
@@ -87,10 +89,12 @@ def residuals(dy, dx, plate, damping, input_plate):
     return ((plate + damping) * dy[1:] - plate * dy[:-1] - input_plate * dx[:-1]) / plate
 
 
-def drift(data, vdd, plate, damping=0.0, input_plate=0.0, first=5, last=None):
+def drift(data, vdd, plate, damping=0.0, input_plate=0.0, first=5, last=None, signal_plate=None):
     """Mean residual per period in volts over periods first to last, and their count.
 
     Period 1 is the first after run rises; the residual of period k is the charge that it adds.
+    With signal_plate, the mean is also returned as a fraction of the charge that the input
+    carries through that plate in one period, signal_plate |dx| / plate.
     """
     if plate <= 0:
         raise IntegError("the integrating plate must be positive")
@@ -109,7 +113,13 @@ def drift(data, vdd, plate, damping=0.0, input_plate=0.0, first=5, last=None):
     error = error[first - 2:stop]
     if error.size < 4:
         raise IntegError(f"{error.size} periods to average, at least 4 needed")
-    return float(np.mean(error)), error.size
+    mean = float(np.mean(error))
+    if signal_plate is None:
+        return mean, error.size
+    signal = signal_plate * float(np.mean(np.abs(dx[first - 1:stop + 1]))) / plate
+    if signal <= 0:
+        raise IntegError("the input carries no charge in the averaged periods")
+    return mean, error.size, mean / signal
 
 
 def period_start(data, vdd, period):
@@ -162,13 +172,16 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def figures(data, vdd, plate, damping=0.0, input_plate=0.0, windows=None, range_from=1):
+def figures(data, vdd, plate, damping=0.0, input_plate=0.0, windows=None, range_from=1,
+            signal_plate=0.4e-12):
     """Figures of one run; windows maps a drift figure's name to its (first, last) periods."""
     values = {}
     for name, (first, last) in (windows or {"drift": (5, None)}).items():
-        mean, count = drift(data, vdd, plate, damping, input_plate, first, last)
+        mean, count, share = drift(data, vdd, plate, damping, input_plate, first, last,
+                                   signal_plate)
         values[f"{name}_mv"] = abs(mean) * 1e3
         values[f"{name}_signed_mv"] = mean * 1e3
+        values[f"{name}_pct"] = abs(share) * 100
         values[f"{name}_periods"] = float(count)
     since = period_start(data, vdd, range_from)
     active = data["time"] >= since
@@ -213,6 +226,8 @@ def main(argv=None):
     parser.add_argument("--plate-pf", type=float, required=True)
     parser.add_argument("--damping-pf", type=float, default=0.0)
     parser.add_argument("--input-pf", type=float, default=0.0)
+    parser.add_argument("--signal-pf", type=float, required=True,
+                        help="plate through which the input's charge enters, for the drift in %%")
     parser.add_argument("--drift", type=window, action="append",
                         help="NAME:FIRST:LAST, periods over which a drift figure is averaged")
     parser.add_argument("--range-from", type=int, default=1,
@@ -229,7 +244,7 @@ def main(argv=None):
               f"vret {error_r * 1e3:+8.4f} mV, vret - vcmi {between * 1e3:+8.4f} mV")
     windows = dict(args.drift) if args.drift else None
     values = figures(data, vdd, args.plate_pf * 1e-12, args.damping_pf * 1e-12,
-                     args.input_pf * 1e-12, windows, args.range_from)
+                     args.input_pf * 1e-12, windows, args.range_from, args.signal_pf * 1e-12)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -107,6 +107,19 @@ def test_window_argument():
             integ.window(text)
 
 
+def test_drift_share_of_the_signal_charge():
+    # 50 uV a period against 0.4 pF x 0.5 V / 5.4 pF = 37 mV of signal
+    values = integ.figures(bench(drift=50e-6), VDD, PLATE, signal_plate=0.4e-12)
+    assert values["drift_pct"] == pytest.approx(100 * 50e-6 / (0.4e-12 * 0.5 / PLATE), rel=1e-3)
+    half = integ.figures(bench(drift=50e-6, level=0.125), VDD, PLATE, signal_plate=0.4e-12)
+    assert half["drift_pct"] == pytest.approx(2 * values["drift_pct"], rel=1e-3)
+
+
+def test_drift_without_signal_fails():
+    with pytest.raises(integ.IntegError):
+        integ.figures(bench(level=0.0), VDD, PLATE)
+
+
 def test_drift_sign_and_factor_of_two():
     small = integ.figures(bench(drift=-50e-6), VDD, PLATE)
     large = integ.figures(bench(drift=100e-6), VDD, PLATE)
@@ -200,7 +213,7 @@ def test_bad_plate_fails():
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waves.WaveError):
-        integ.main(["--plate-pf", "5.4"])
+        integ.main(["--plate-pf", "5.4", "--signal-pf", "0.4"])
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
@@ -208,7 +221,7 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
     header = " ".join(integ.COLUMNS)
     (tmp_path / "integ.dat").write_text(f"{header}\n0 1.08 oops\n")
     with pytest.raises(waves.WaveError):
-        integ.main(["--plate-pf", "5.4"])
+        integ.main(["--plate-pf", "5.4", "--signal-pf", "0.4"])
 
 
 def test_missing_column_fails(tmp_path, monkeypatch):
@@ -217,7 +230,7 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     rows = "\n".join(" ".join(["0.5"] * len(names)) for _ in range(3))
     (tmp_path / "integ.dat").write_text(" ".join(names) + "\n" + rows + "\n")
     with pytest.raises(waves.WaveError):
-        integ.main(["--plate-pf", "5.4"])
+        integ.main(["--plate-pf", "5.4", "--signal-pf", "0.4"])
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -225,7 +238,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     table = np.column_stack([data[name] for name in integ.COLUMNS])
     np.savetxt(tmp_path / "integ.dat", table, header=" ".join(integ.COLUMNS), comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    integ.main(["--plate-pf", "5.4"])
+    integ.main(["--plate-pf", "5.4", "--signal-pf", "0.4"])
     out = capsys.readouterr().out
     assert "drift_mv = 0.05" in out
     assert "idle_loss_fc = " in out

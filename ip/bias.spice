@@ -45,15 +45,16 @@ xc1 vcmi vss cap_cmim w=32u l=32u
 
 * return reference, vcmi through a unity-gain follower, so the charge that the reset, return and
 * sampling switches put back never reaches the ota inputs
-* tail two units, 2 ua: each phase start returns up to 0.7 pc, which one unit took 4 us to
-* settle to 1 mv at ss -40 c
-xmp5 rtail vbp vdd vdd sg13_lv_pmos w=3.6u l=2u ng=2
-* pmos pair at gm/id about 20, 20 us each
-xmp6 rm vcmi rtail vdd sg13_lv_pmos w=8u l=1u ng=2
-xmp7 vret vret rtail vdd sg13_lv_pmos w=8u l=1u ng=2
+* tail four units, 4 ua. Each phase start returns about 1 pc from the integrators and the output
+* stage; with two units vret was still 3.7 mv apart between the ends of ph1 and ph2 at ss -40 c,
+* a signal-dependent error of 0.2 db in the dc gain.
+xmp5 rtail vbp vdd vdd sg13_lv_pmos w=7.2u l=2u ng=4
+* pmos pair near weak inversion, about 40 us each at 2 ua
+xmp6 rm vcmi rtail vdd sg13_lv_pmos w=16u l=1u ng=4
+xmp7 vret vret rtail vdd sg13_lv_pmos w=16u l=1u ng=4
 * mirror sized so that its diode sits near vret, which keeps the follower's offset within 3 mv
-xmn7 rm rm vss vss sg13_lv_nmos w=1u l=4u ng=1
-xmn8 vret rm vss vss sg13_lv_nmos w=1u l=4u ng=1
+xmn7 rm rm vss vss sg13_lv_nmos w=2u l=4u ng=1
+xmn8 vret rm vss vss sg13_lv_nmos w=2u l=4u ng=1
 * about 2.9 pf, holds vret through each return; the follower restores it within 0.5 us
 xc0 vret vss cap_cmim w=44u l=44u
 

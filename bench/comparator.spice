@@ -9,7 +9,7 @@ comparator decisions near zero, with and without the sar kick on its input
 * the slow operating point converge (1e-15 S adds 0.003 fC a phase on a floating plate)
 .option method=trap reltol=3e-4 rshunt=1e15
 
-xb ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xb ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 
 * enable as the logic's cal output gives it, high from reset release
 xen en rstn vdd 0 sg13g2_buf_2

@@ -9,7 +9,7 @@ loop gain of the output stage's ota in its ph2 transfer loop and its ph1 hold lo
 vsup vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 vvcm vcmsrc 0 {vdd/2}
 rvcm vcmsrc vcm 1k
 

@@ -6,7 +6,7 @@ ota noise at the summing nodes of the three otas, each in its own loop
 vsup vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 vvcm vcm 0 {vdd/2}
 
 * switch enables from kit inverters

@@ -10,7 +10,7 @@ output stage with its phases, trim dac and sar load, v2 driven per half as integ
 .param fs={vdd < 1.1 ? 0.25 : 0.3}
 .param sign=1
 
-xb ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xb ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 
 * logic outputs as the calibration logic gives them: run on the second clk rising edge after
 * release, cfsel toggling on every clk falling edge from then, code 0 and no half step
@@ -21,9 +21,9 @@ xicfsel cfsel cfseln vddb 0 sg13g2_inv_2
 xlow low vddb vddb 0 sg13g2_inv_1
 
 xpg ph1 ph2 ph1e ph2e run low low cfsel
-+  p1 p1_b p2 p2_b e1 e1_b e2 e2_b z z_b p1z p1z_b p2z p2z_b e1z e1z_b e2z e2z_b
-+  ap0s ap0s_b ap0se ap0se_b ap0d ap0d_b ap0dz ap0dz_b ap1s ap1s_b ap1se ap1se_b ap1d ap1d_b ap1dz ap1dz_b
-+  an0s an0s_b an0se an0se_b an0d an0d_b an0dz an0dz_b an1s an1s_b an1se an1se_b an1d an1d_b an1dz an1dz_b
++  z z_b p1 p1_b p2 p2_b e1 e1_b e2 e2_b p1z p1z_b p2z p2z_b e1z e1z_b park park_b
++  ap0s ap0s_b ap1s ap1s_b ap0se ap0se_b ap1se ap1se_b ap0dz ap0dz_b ap1dz ap1dz_b
++  an0s an0s_b an1s an1s_b an0se an0se_b an1se an1se_b an0dz an0dz_b an1dz an1dz_b
 +  cfaon cfaon_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b vdd 0 phasegen
 
 * v2 of the positive half from ph1 rise and of the negative half from ph2 rise, through integ2's
@@ -35,8 +35,7 @@ bv2 v2s 0 v={vdd/2 + fs * v(half) * v(seg)}
 rv2 v2s v2 100k
 xcv2 v2 0 cap_cmim w=36.5u l=36.5u
 
-* vret tied to vcmi until the bias block gives it
-xo v2 vout vcm vcmi vcmi xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
+xo v2 vout vcm vcmi vret xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
 +  vbp vcp vcn vbn vdd 0 outstage
 xlt t0 vddb vddb 0 sg13g2_inv_1
 xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac

@@ -7,7 +7,7 @@ bias start-up from a supply ramp
 vdd vdd 0 pwl(0 0 1u 0 3u {vdd})
 ib vdd ibias dc 1u
 rib vdd ibias 100meg
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 
 * three otas as unity followers of vcmi, each output loaded as in the filter
 xota1 vcmi o1 o1 vbp vcp vcn vbn vdd 0 ota

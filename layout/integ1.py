@@ -1,0 +1,505 @@
+"""Draws the integ1 core: OTA1, the switch bank and the D, G and C capacitor array."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# switch bank, one row per switch of ip/integ1.spice
+# kind tgate: nmos of wn and pmos of wp, gate on the nmos and gate_b on the pmos
+# kind nmos or pmos: one device of wn or wp, gate_b unused (None)
+# a and b are the two channel ends (drain, source of the schematic)
+SWITCHES = [
+    # name    kind     wn   wp   l    a      b       gate   gate_b
+    ("xrs1",  "tgate", 1.0, 4.0, 1.0, "s1",  "vcmi", "z",   "z_b"),
+    ("xsgin", "tgate", 1.0, 4.0, 1.0, "gl",  "vin",  "e1",  "e1_b"),
+    ("xsgcm", "tgate", 1.0, 4.0, 1.0, "gl",  "vcm",  "e2z", "e2z_b"),
+    ("xsdpt", "tgate", 1.0, 4.0, 1.0, "dpt", "s1",   "p1",  "p1_b"),
+    ("xsdpb", "tgate", 1.0, 4.0, 1.0, "dpb", "v1",   "p1",  "p1_b"),
+    ("xrdpt", "tgate", 1.0, 4.0, 1.0, "dpt", "vcmi", "z",   "z_b"),
+    ("xrdpb", "tgate", 1.0, 4.0, 1.0, "dpb", "vcm",  "z",   "z_b"),
+    ("xsdnt", "tgate", 1.0, 4.0, 1.0, "dnt", "s1",   "p2",  "p2_b"),
+    ("xsdnb", "tgate", 1.0, 4.0, 1.0, "dnb", "v1",   "p2",  "p2_b"),
+    ("xrdnt", "tgate", 1.0, 4.0, 1.0, "dnt", "vcmi", "z",   "z_b"),
+    ("xrdnb", "tgate", 1.0, 4.0, 1.0, "dnb", "vcm",  "z",   "z_b"),
+    ("xscpl", "tgate", 1.0, 4.0, 1.0, "cpl", "v2",   "p1",  "p1_b"),
+    ("xscpr", "tgate", 1.0, 4.0, 1.0, "cpr", "s1",   "p1",  "p1_b"),
+    ("xrcpl", "tgate", 1.0, 4.0, 1.0, "cpl", "vcm",  "p2z", "p2z_b"),
+    ("xrcpr", "tgate", 1.0, 4.0, 1.0, "cpr", "vcmi", "p2z", "p2z_b"),
+    ("xscnl", "tgate", 1.0, 4.0, 1.0, "cnl", "v2",   "p2",  "p2_b"),
+    ("xscnr", "tgate", 1.0, 4.0, 1.0, "cnr", "s1",   "p2",  "p2_b"),
+    ("xrcnl", "tgate", 1.0, 4.0, 1.0, "cnl", "vcm",  "p1z", "p1z_b"),
+    ("xrcnr", "tgate", 1.0, 4.0, 1.0, "cnr", "vcmi", "p1z", "p1z_b"),
+]
+
+# ota1 of ip/ota.spice on integ1's nets, inp = vcmi, inn = s1, out = v1
+# the input pair is split in halves placed m1 m2 m2 m1 in a well of their own
+OTA = [
+    # name    kind    w     l    ng  drain      gate    source     bulk
+    ("xm7",   "pmos", 7.5,  1.0, 1,  "ota.x",   "vcp",  "ota.p1",  "vdd"),
+    ("xm5",   "pmos", 8.0,  2.0, 1,  "ota.p1",  "ota.x", "vdd",    "vdd"),
+    ("xm6",   "pmos", 8.0,  2.0, 1,  "ota.p2",  "ota.x", "vdd",    "vdd"),
+    ("xm8",   "pmos", 7.5,  1.0, 1,  "v1",      "vcp",  "ota.p2",  "vdd"),
+    ("xm0",   "pmos", 18.0, 2.0, 10, "ota.tail", "vbp", "vdd",     "vdd"),
+    ("xm1a",  "pmos", 18.0, 1.0, 3,  "ota.f1",  "vcmi", "ota.tail", "ota.tail"),
+    ("xm2a",  "pmos", 18.0, 1.0, 3,  "ota.f2",  "s1",   "ota.tail", "ota.tail"),
+    ("xm2b",  "pmos", 18.0, 1.0, 3,  "ota.f2",  "s1",   "ota.tail", "ota.tail"),
+    ("xm1b",  "pmos", 18.0, 1.0, 3,  "ota.f1",  "vcmi", "ota.tail", "ota.tail"),
+    ("xm11",  "nmos", 16.8, 4.0, 7,  "ota.f1",  "vbn",  "vss",     "vss"),
+    ("xm9",   "nmos", 6.0,  2.0, 1,  "ota.x",   "vcn",  "ota.f1",  "vss"),
+    ("xm10",  "nmos", 6.0,  2.0, 1,  "v1",      "vcn",  "ota.f2",  "vss"),
+    ("xm12",  "nmos", 16.8, 4.0, 7,  "ota.f2",  "vbn",  "vss",     "vss"),
+]
+
+# capacitor array, top row first; P Dp, N Dn, G G, A Cp, B Cn, X dummy; a dummy ring surrounds it
+ARRAY = [
+    "NNNNNNNNN",
+    "PPPPPPPPP",
+    "PPPPPPPPP",
+    "XBAGXGABX",
+    "NNNNNNNNN",
+    "NNNNNNNNN",
+    "PPPPPPPPP",
+]
+# (top plate, bottom plate) of each unit letter
+PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
+
+# channel order, top to bottom; nets of the tables that are missing here go last
+TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "dpt", "dnt", "cpr", "cnr", "gl", "dpb", "dnb", "cpl", "cnl",
+               "vin", "vcm", "v2", "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2",
+               "vbp", "vcp", "vcn", "vbn", "vss"]
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0),
+}
+LABEL_TYPE = 25
+
+UNIT = 11.5
+GAP = 5.2
+PITCH = UNIT + GAP
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.3
+RISER = 0.3
+COLUMN = 4.0
+
+
+class Core:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.risers = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        number, kind = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=number, datatype=kind))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=LAYERS[layer][0], texttype=LABEL_TYPE))
+
+    def stack(self, x, y, low, high):
+        """Vias and landing pads from one metal to a higher one, centred on (x, y)."""
+        levels = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+        cuts = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1", "tm1": "tv2"}
+        pads = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.31, "tm1": 0.95, "tm2": 1.0}
+        cut_half = {"v1": 0.095, "v2": 0.095, "v3": 0.095, "v4": 0.095, "tv1": 0.21, "tv2": 0.45}
+        for level in levels[levels.index(low):levels.index(high) + 1]:
+            self.square(level, x, y, pads[level])
+        for level in levels[levels.index(low):levels.index(high)]:
+            self.square(cuts[level], x, y, cut_half[cuts[level]])
+
+
+# kit PCells
+
+def pcell(kind, params, folder):
+    name = kind + "_" + "_".join(f"{key}{value}" for key, value in sorted(params.items())).replace(".", "p")
+    path = folder / f"{name}.gds"
+    if not path.exists():
+        spec = {"pcell": kind, "params": params, "name": name, "out": str(path)}
+        env = os.environ | {"PCELL_SPEC": json.dumps(spec),
+                            "KLAYOUT_PATH": os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")}
+        subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcell.py"))], env=env, check=True,
+                       stdout=subprocess.DEVNULL)
+    library = gdstk.read_gds(str(path))
+    cells = [cell for cell in library.cells if cell.name == name]
+    if not cells:
+        raise SystemExit(f"{path} holds no cell {name}")
+    return cells[0]
+
+
+def shapes(cell, layer):
+    """Bounding boxes of a layer's shapes, those that overlap in x taken as one (PCells repeat some)."""
+    number, kind = LAYERS[layer]
+    boxes = sorted((polygon.bounding_box() for polygon in cell.polygons
+                    if polygon.layer == number and polygon.datatype == kind), key=lambda box: box[0][0])
+    merged = []
+    for (x0, y0), (x1, y1) in boxes:
+        if merged and x0 < merged[-1][1][0]:
+            (mx0, my0), (mx1, my1) = merged[-1]
+            merged[-1] = ((mx0, min(my0, y0)), (max(mx1, x1), max(my1, y1)))
+        else:
+            merged.append(((x0, y0), (x1, y1)))
+    return merged
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# transistors
+
+def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder):
+    """One PCell with its gate bar, contact and straps on the channel side of the row.
+
+    nets = (gate, even strips, odd strips). Returns the x extent of the device.
+    """
+    device = pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, folder)
+    cells[device.name] = device
+    finger = round(w / ng, 4)
+    toward = -1 if kind == "pmos" else 1
+    origin_y = edge if kind == "pmos" else edge - finger
+    core.cell.add(gdstk.Reference(device, (x, origin_y)))
+    active = shapes(device, "activ")[0]
+    left, right = x + active[0][0], x + active[1][0]
+    strips = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "m1")]
+    fingers = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "poly")]
+    if len(strips) != ng + 1 or len(fingers) != ng:
+        raise SystemExit(f"{device.name}: expected {ng + 1} contact strips and {ng} gates")
+
+    def at(offset):
+        return edge + toward * offset
+
+    # gate bar and contact
+    contact_x = left - 0.6 if gate_side == "left" else right + 0.6
+    for x0, x1 in fingers:
+        core.box("poly", x0, at(0.1), x1, at(0.66))
+    core.box("poly", min(fingers[0][0], contact_x - 0.25), at(0.30), max(fingers[-1][1], contact_x + 0.25), at(0.66))
+    core.square("cont", contact_x, at(0.48), 0.08)
+    core.box("m1", contact_x - 0.15, at(0.30), contact_x + 0.15, at(0.66))
+    core.stack(contact_x, at(0.48), "m1", "m3")
+    core.risers.append((nets[0], contact_x, at(0.48)))
+
+    # strips to their straps
+    for parity, depth in ((0, 1.16), (1, 2.06)):
+        own = strips[parity::2]
+        for x0, x1 in own:
+            middle = (x0 + x1) / 2
+            core.box("m1", x0, at(0), x1, at(depth + 0.18))
+            core.box("m1", middle - 0.15, at(depth - 0.18), middle + 0.15, at(depth + 0.18))
+            core.square("v1", middle, at(depth), 0.095)
+        first, last = (own[0][0] + own[0][1]) / 2, (own[-1][0] + own[-1][1]) / 2
+        core.box("m2", first - 0.2, at(depth - 0.2), last + 0.2, at(depth + 0.2))
+        riser_x = (own[len(own) // 2][0] + own[len(own) // 2][1]) / 2
+        core.square("v2", riser_x, at(depth), 0.095)
+        core.risers.append((nets[1 + parity], riser_x, at(depth)))
+    return min(left, contact_x - 0.3), max(right, contact_x + 0.3)
+
+
+def tap_rail(core, kind, x0, x1, y0, net):
+    """A substrate (ptap) or well (ntap) tie along a row, with its M1 rail and a riser at its left end."""
+    core.box("activ", x0, y0, x1, y0 + 0.5)
+    if kind == "ptap":
+        core.box("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + 0.6)
+    x = x0 + 0.25
+    while x + 0.08 <= x1 - 0.07:
+        core.square("cont", x, y0 + 0.25, 0.08)
+        x += 0.5
+    core.box("m1", x0, y0 + 0.05, x1, y0 + 0.45)
+    core.stack(x0 + 0.3, y0 + 0.25, "m1", "m3")
+    core.risers.append((net, x0 + 0.3, y0 + 0.25))
+
+
+# capacitor array
+
+def unit_origin(column, row, base):
+    return column * PITCH, base + row * PITCH
+
+
+def array(core, base, cells, folder):
+    """The units, their plates joined for each net, and the exits as (net, layer, x, lowest y)."""
+    unit = pcell("cmim", {"w": um(UNIT), "l": um(UNIT)}, folder)
+    cells[unit.name] = unit
+    rows = len(ARRAY)
+    columns = len(ARRAY[0])
+    grid = {}
+    for row in range(-1, rows + 1):
+        for column in range(-1, columns + 1):
+            inside = 0 <= row < rows and 0 <= column < columns
+            grid[column, row] = ARRAY[rows - 1 - row][column] if inside else "X"
+            core.cell.add(gdstk.Reference(unit, unit_origin(column, row, base)))
+
+    # centroids match the array's centre
+    for letter in PLATES:
+        spots = [key for key, value in grid.items() if value == letter]
+        centre = (sum(c for c, _ in spots) / len(spots), sum(r for _, r in spots) / len(spots))
+        if centre != ((columns - 1) / 2, (rows - 1) / 2):
+            raise SystemExit(f"units {letter} are not common-centroid: {centre}")
+
+    def centre(column, row):
+        x, y = unit_origin(column, row, base)
+        return x + UNIT / 2, y + UNIT / 2
+
+    def bridge_right(column, row, top=True, bottom=True):
+        x, y = unit_origin(column, row, base)
+        middle = y + UNIT / 2
+        if top:
+            core.box("tm1", x + UNIT - 0.08, middle - 2, x + PITCH + 0.08, middle + 2)
+        if bottom:
+            core.box("m5", x + UNIT + 0.6, middle - 2, x + PITCH - 0.6, middle + 2)
+
+    def bridge_up(column, row):
+        x, y = unit_origin(column, row, base)
+        middle = x + UNIT / 2
+        core.box("tm1", middle - 2, y + UNIT - 0.08, middle + 2, y + PITCH + 0.08)
+        core.box("m5", middle - 2, y + UNIT + 0.6, middle + 2, y + PITCH - 0.6)
+
+    def gap_x(k):
+        """TM2 and M4 lines in the gap left of column k."""
+        return k * PITCH - 3.3, k * PITCH - 1.6
+
+    exits = []
+
+    # dummy ring, tied to vss through a TopVia1 and an M5 line below
+    for column in range(-1, columns + 1):
+        if column < columns:
+            bridge_right(column, -1)
+            bridge_right(column, rows)
+    for row in range(-1, rows + 1):
+        if row < rows:
+            bridge_up(-1, row)
+            bridge_up(columns, row)
+    tie_x = 5 * PITCH - GAP / 2
+    ring_y = base - PITCH + UNIT / 2
+    core.square("tv1", tie_x, ring_y, 0.21)
+    core.box("m5", tie_x - 0.5, ring_y, tie_x + 0.5, ring_y - 2)
+    exits.append(("vss", "m5", tie_x, ring_y - 2))
+
+    # full rows of D units
+    for row in range(rows):
+        letters = set(ARRAY[rows - 1 - row])
+        if len(letters) != 1:
+            continue
+        letter = letters.pop()
+        for column in range(columns - 1):
+            bridge_right(column, row)
+        middle = base + row * PITCH + UNIT / 2
+        if letter == "P":
+            tm2_x, m4_x = gap_x(columns - 1)
+            core.stack(tm2_x, middle, "tm1", "tm2")
+            core.square("v4", m4_x, middle, 0.095)
+        else:
+            last = (columns - 1) * PITCH
+            core.box("tm1", last + UNIT - 0.08, middle - 2, last + UNIT + 3.1, middle + 2)
+            core.box("m5", last + UNIT + 0.6, middle - 2, last + UNIT + 3.9, middle + 2)
+            tm2_x, m4_x = gap_x(columns)
+            core.stack(tm2_x, middle, "tm1", "tm2")
+            core.square("v4", m4_x, middle, 0.095)
+    top_lines = {"P": gap_x(columns - 1), "N": gap_x(columns)}
+    for letter, (tm2_x, m4_x) in top_lines.items():
+        used = [row for row in range(rows) if ARRAY[rows - 1 - row] == letter * columns]
+        highest = base + max(used) * PITCH + UNIT / 2
+        core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, highest + 1)
+        core.box("m4", m4_x - 0.25, base - PITCH - 2.6, m4_x + 0.25, highest + 0.25)
+        exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
+        exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
+
+    # centre row: pairs joined by nested TM2 (top) and M3 (bottom) lines
+    middle_row = [row for row in range(rows) if len(set(ARRAY[rows - 1 - row])) > 1]
+    if len(middle_row) != 1:
+        raise SystemExit("the array must hold exactly one mixed row")
+    row = middle_row[0]
+    letters = ARRAY[rows - 1 - row]
+    y_centre = base + row * PITCH + UNIT / 2
+    pairs = sorted({letter for letter in letters if letter != "X"}, key=lambda letter: -letters.index(letter))
+    for depth, letter in enumerate(pairs):
+        first, last = letters.index(letter), letters.rindex(letter)
+        line_y = y_centre - 4 + 4 * depth
+        tm2_x, m4_x = gap_x(first)
+        x_last = centre(last, row)[0]
+        core.box("tm2", tm2_x - 1, line_y - 1, x_last + 1, line_y + 1)
+        core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, line_y + 1)
+        core.box("m3", m4_x - 0.25, line_y - 0.25, x_last + 0.25, line_y + 0.25)
+        core.box("m4", m4_x - 0.25, base - PITCH - 2.6, m4_x + 0.25, line_y + 0.25)
+        core.square("v3", m4_x, line_y, 0.095)
+        for column in (first, last):
+            x = centre(column, row)[0]
+            core.stack(x, line_y, "tm1", "tm2")
+            core.stack(x, line_y, "m3", "m5")
+        exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
+        exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
+
+    # dummies of the centre row: the outer ones join the ring, the inner one is shorted and tied under the array
+    for column, letter in enumerate(letters):
+        if letter != "X":
+            continue
+        if column == 0:
+            bridge_right(-1, row)
+        elif column == columns - 1:
+            bridge_right(column, row)
+        else:
+            x, y = unit_origin(column, row, base)
+            core.box("tm1", x + UNIT - 0.08, y_centre - 1.5, x + UNIT + 2.42, y_centre + 1.5)
+            core.box("m5", x + UNIT + 0.6, y_centre - 1.5, x + UNIT + 2.6, y_centre + 1.5)
+            core.square("tv1", x + UNIT + 1.5, y_centre, 0.21)
+            x_middle = x + UNIT / 2
+            core.square("v4", x_middle, y_centre, 0.095)
+            core.box("m4", x_middle - 0.25, ring_y - 0.25, x_middle + 0.25, y_centre + 0.25)
+            core.square("v4", x_middle, ring_y, 0.095)
+
+    # bottom-plate exits change to M5 below the ring
+    for index, (net, layer, x, y) in enumerate(exits):
+        if layer == "m4":
+            core.stack(x, y, "m4", "m5")
+            exits[index] = (net, "m5", x, y)
+    return exits
+
+
+# the core
+
+def schematic_ports(path):
+    text = path.read_text()
+    match = re.search(r"^\.subckt\s+integ1\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SystemExit(f"{path} has no .subckt integ1")
+    return match.group(1).split()
+
+
+def build(out, folder, schematic):
+    folder.mkdir(parents=True, exist_ok=True)
+    core = Core("integ1")
+    cells = {}
+
+    # nmos row (channel above), pmos row (channel below)
+    nmos_edge = 0.0
+    switch_x = [2.0 + COLUMN * i for i in range(len(SWITCHES))]
+    low, high = 1e9, -1e9
+    pmos_groups = {}
+
+    # nets and their tracks come from the tables, so the rows are placed after the channel height is known
+    nets = {net for row in SWITCHES for net in row[5:] if net} | {net for row in OTA for net in row[5:]}
+    nets |= {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()}
+    order = [net for net in TRACK_ORDER if net in nets] + sorted(nets - set(TRACK_ORDER))
+    channel_bottom = nmos_edge + 2.8
+    track_y = {net: channel_bottom + TRACK_PITCH * (len(order) - 1 - i) for i, net in enumerate(order)}
+    pmos_edge = channel_bottom + TRACK_PITCH * (len(order) - 1) + 2.8
+
+    for x, (name, kind, wn, wp, l, a, b, gate, gate_b) in zip(switch_x, SWITCHES):
+        if kind in ("tgate", "nmos"):
+            span = transistor(core, "nmos", wn, l, 1, x, nmos_edge, (gate, a, b), "right", cells, folder)
+            low, high = min(low, span[0]), max(high, span[1])
+        if kind in ("tgate", "pmos"):
+            span = transistor(core, "pmos", wp, l, 1, x, pmos_edge, (gate_b if kind == "tgate" else gate, a, b),
+                              "left", cells, folder)
+            pmos_groups.setdefault("vdd", []).append(span)
+        if kind not in ("tgate", "nmos", "pmos"):
+            raise SystemExit(f"{name}: unknown switch kind {kind}")
+    nmos_low, nmos_high = low, high
+
+    # ota: pmos after the switches, nmos to the right of every pmos so that no risers meet
+    x = switch_x[-1] + COLUMN + 2.0
+    for name, kind, w, l, ng, drain, gate, source, bulk in OTA:
+        if kind != "pmos":
+            continue
+        if bulk != "vdd" and bulk not in pmos_groups:
+            x += 4.0
+        span = transistor(core, "pmos", w, l, ng, x + 1.0, pmos_edge, (gate, source, drain), "left", cells, folder)
+        pmos_groups.setdefault(bulk, []).append(span)
+        x = span[1] + 1.2
+    x += 2.0
+    for name, kind, w, l, ng, drain, gate, source, bulk in OTA:
+        if kind != "nmos":
+            continue
+        span = transistor(core, "nmos", w, l, ng, x + 0.3, nmos_edge, (gate, source, drain), "right", cells, folder)
+        nmos_low, nmos_high = min(nmos_low, span[0]), max(nmos_high, span[1])
+        x = span[1] + 1.2
+
+    # wells and ties
+    tallest_p = max(max(row[3] for row in SWITCHES if row[3]), max(row[2] / row[4] for row in OTA if row[1] == "pmos"))
+    tallest_n = max(max(row[2] for row in SWITCHES if row[2]), max(row[2] / row[4] for row in OTA if row[1] == "nmos"))
+    for bulk, spans in pmos_groups.items():
+        x0, x1 = min(s[0] for s in spans) - 1.5, max(s[1] for s in spans) + 0.5
+        tap_y = pmos_edge + tallest_p + 1.2
+        core.box("nwell", x0 - 0.4, pmos_edge - 0.31, x1 + 0.4, tap_y + 0.9)
+        tap_rail(core, "ntap", x0, x1, tap_y, bulk)
+    ptap_y = nmos_edge - tallest_n - 1.7
+    tap_rail(core, "ptap", nmos_low - 1.5, nmos_high + 0.5, ptap_y, "vss")
+    nwell_top = pmos_edge + tallest_p + 1.2 + 0.9
+
+    # capacitor array above the pmos row
+    base = nwell_top + 8.0 + PITCH
+    exits = array(core, base, cells, folder)
+
+    # risers and exits to their tracks
+    reach = {}
+    for net, x, y in core.risers:
+        if net not in track_y:
+            raise SystemExit(f"no track for {net}")
+        target = track_y[net]
+        core.box("m3", x - RISER / 2, min(y, target) - 0.15, x + RISER / 2, max(y, target) + 0.15)
+        core.square("v3", x, target, 0.095)
+        reach.setdefault(net, []).append(x)
+    for net, layer, x, y in exits:
+        target = track_y[net]
+        if layer == "tm2":
+            core.box("tm2", x - 1, target - 1, x + 1, y)
+            core.stack(x, target, "m4", "tm2")
+        else:
+            core.box("m5", x - 0.3, target - 0.3, x + 0.3, y)
+            core.stack(x, target, "m4", "m5")
+        reach.setdefault(net, []).append(x)
+    check_risers(core.risers, track_y)
+
+    # tracks, labelled where they are ports
+    ports = schematic_ports(schematic)
+    for net, xs in reach.items():
+        y = track_y[net]
+        core.box("m4", min(xs) - 0.4, y - TRACK_WIDTH / 2, max(xs) + 0.4, y + TRACK_WIDTH / 2)
+        if net in ports:
+            core.label("m4", net, min(xs) - 0.2, y)
+    missing = [port for port in ports if port not in reach]
+    if missing:
+        raise SystemExit(f"ports with no track: {' '.join(missing)}")
+    unknown = sorted(net for net in reach if "." not in net and net not in ports and net not in
+                     {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()})
+    if unknown:
+        print(f"note: nets that are neither ports nor plates: {' '.join(unknown)}", file=sys.stderr)
+
+    library = gdstk.Library("integ1")
+    library.add(core.cell, *cells.values())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    return core
+
+
+def check_risers(risers, track_y):
+    """Two M3 risers of different nets must not meet."""
+    spans = [(net, x, min(y, track_y[net]) - 0.15, max(y, track_y[net]) + 0.15) for net, x, y in risers]
+    for i, (net, x, y0, y1) in enumerate(spans):
+        for other, ox, oy0, oy1 in spans[i + 1:]:
+            if net != other and abs(x - ox) < RISER + 0.21 and y0 < oy1 + 0.21 and oy0 < y1 + 0.21:
+                raise SystemExit(f"risers of {net} and {other} meet at x = {x:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/integ1.gds")
+    parser.add_argument("--pcells", type=Path, default=ROOT / "build/layout/pcells")
+    parser.add_argument("--schematic", type=Path, default=ROOT / "ip/integ1.spice")
+    args = parser.parse_args()
+    build(args.out, args.pcells, args.schematic)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()

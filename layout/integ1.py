@@ -71,9 +71,9 @@ ARRAY = [
 # (top plate, bottom plate) of each unit letter
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
-# channel order, top to bottom; nets of the tables that are missing here go last
-TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "dpt", "dnt", "cpr", "cnr", "gl", "dpb", "dnb", "cpl", "cnl",
-               "vin", "vcm", "v2", "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2",
+# the halves' plates are kept apart, and the summing node sits between v1 and vcmi
+TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "dpt", "cpr", "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
+               "cnr", "dnt", "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2",
                "vbp", "vcp", "vcn", "vbn", "vss"]
 
 LAYERS = {

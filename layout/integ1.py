@@ -368,7 +368,7 @@ def array(core, base, cells, folder):
 # the core
 
 def schematic_ports(path):
-    text = path.read_text()
+    text = re.sub(r"\n\+", " ", path.read_text())
     match = re.search(r"^\.subckt\s+integ1\s+(.*)$", text, re.M | re.I)
     if not match:
         raise SystemExit(f"{path} has no .subckt integ1")

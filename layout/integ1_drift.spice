@@ -40,7 +40,21 @@ vvcm vcms 0 {vdd/2}
 rvcm vcms vcm 1k
 rvin vcms vin 1k
 rv2 vcms v2 1k
-xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+
+* bias voltages from a copy of the bias cell's devices, so that every cell in this bench is drawn
+xmn0 ibias ibias 0 0 sg13_lv_nmos w=2.6667u l=4u ng=2
+xmn1 vbp ibias 0 0 sg13_lv_nmos w=1.3333u l=4u ng=1
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
+xmp1 vbn vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
+xmn6 vbn vcn nb 0 sg13_lv_nmos w=2.4u l=2u ng=1
+xmn2 nb vbn 0 0 sg13_lv_nmos w=2.4u l=4u ng=1
+xmp2 vcn vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
+xmn3 vcn vcn 0 0 sg13_lv_nmos w=0.18u l=2u ng=1
+xmn4 vcp ibias 0 0 sg13_lv_nmos w=1.3333u l=4u ng=1
+xmp3 vcp vcp vdd vdd sg13_lv_pmos w=0.2u l=1u ng=1
+xmp4 vcmi vbp vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
+xmn5 vcmi vcmi 0 0 sg13_lv_nmos w=0.9u l=4u ng=1
+xc0 vcmi 0 cap_cmim w=44u l=44u
 
 xdut vin v2 v1 vcm vcmi e1 e1_b e2z e2z_b p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b vbp vcp vcn vbn vdd 0 integ1
 

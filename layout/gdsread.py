@@ -1,5 +1,6 @@
 """Reading a GDS for the own rule scripts: a file that can't be read, or holds no such cell, stops the run."""
 
+import re
 import sys
 
 import klayout.db as db
@@ -23,3 +24,20 @@ def region(layout, cell, number, kind=0):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def same_ports(layout, cell, netlist):
+    """The GDS must label every port of its cell's subcircuit in the netlist, so the figures are that circuit's."""
+    try:
+        text = re.sub(r"\n\+", " ", open(netlist).read())
+    except OSError as error:
+        sys.exit(f"cannot read {netlist}: {error}")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        sys.exit(f"{netlist} holds no .subckt {cell.name}")
+    ports = {word.lower() for word in match.group(1).split() if "=" not in word}
+    labels = set()
+    for index in layout.layer_indexes():
+        labels |= {shape.text.string.lower() for shape in cell.shapes(index).each() if shape.is_text()}
+    if ports - labels:
+        sys.exit(f"the GDS labels none of {' '.join(sorted(ports - labels))}, ports of {cell.name} in {netlist}")

@@ -5,11 +5,12 @@ outside every NWell. Prints the uncovered N+ areas as lu_b_violations.
 """
 
 import argparse
+import os
 import sys
 
 import klayout.db as db
 
-from gdsread import region, top_cell
+from gdsread import region, same_ports, top_cell
 
 REACH_UM = 20.0
 
@@ -29,8 +30,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--top")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="a netlist whose .subckt of the top cell names the ports that the GDS must label")
     args = parser.parse_args()
     layout, cell = top_cell(args.gds, args.top)
+    if args.netlist:
+        same_ports(layout, cell, args.netlist)
     try:
         found = violations(layout, cell)
     except ValueError as error:

@@ -6,12 +6,13 @@ rule where one of them lies on a wide part. Prints the count as wide_space_viola
 """
 
 import argparse
+import os
 import math
 import sys
 
 import klayout.db as db
 
-from gdsread import region, top_cell
+from gdsread import region, same_ports, top_cell
 
 # layer, GDS number, wider than (um), run above (um), space at least (um)
 RULES = [
@@ -53,8 +54,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--top")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="a netlist whose .subckt of the top cell names the ports that the GDS must label")
     args = parser.parse_args()
     layout, cell = top_cell(args.gds, args.top)
+    if args.netlist:
+        same_ports(layout, cell, args.netlist)
     try:
         found = violations(layout, cell)
     except ValueError as error:

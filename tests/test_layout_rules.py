@@ -117,3 +117,22 @@ def test_widemetal_missing_and_garbled_files_fail(tmp_path):
 
 def test_widemetal_without_metal_fails(tmp_path):
     assert run("widemetal.py", write(tmp_path, [(1, (0, 0, 1, 1))]))[0] != 0
+
+
+def test_ports_of_the_netlist_must_be_labelled(tmp_path):
+    cell = gdstk.Cell("top")
+    cell.add(gdstk.rectangle((0, 0), (1, 1), layer=8))
+    cell.add(gdstk.Label("a", (0.5, 0.5), layer=8, texttype=25))
+    library = gdstk.Library()
+    library.add(cell)
+    path = tmp_path / "labelled.gds"
+    library.write_gds(str(path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt top a\n+ b\n.ends\n")
+    result = subprocess.run([sys.executable, str(LAYOUT / "widemetal.py"), str(path), "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "b" in result.stderr
+    netlist.write_text(".subckt top a\n.ends\n")
+    result = subprocess.run([sys.executable, str(LAYOUT / "widemetal.py"), str(path), "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "wide_space_violations = 0" in result.stdout

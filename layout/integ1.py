@@ -17,26 +17,27 @@ ROOT = Path(__file__).resolve().parent.parent
 # kind nmos or pmos: one device of wn or wp, gate_b unused (None)
 # a and b are the two channel ends (drain, source of the schematic)
 SWITCHES = [
-    # name    kind     wn   wp   l    a      b       gate   gate_b
-    ("xrs1",  "tgate", 1.0, 4.0, 1.0, "s1",  "vcmi", "z",   "z_b"),
-    ("xsgin", "tgate", 1.0, 4.0, 1.0, "gl",  "vin",  "e1",  "e1_b"),
-    ("xsgcm", "tgate", 1.0, 4.0, 1.0, "gl",  "vcm",  "e2z", "e2z_b"),
-    ("xsdpt", "tgate", 1.0, 4.0, 1.0, "dpt", "s1",   "p1",  "p1_b"),
-    ("xsdpb", "tgate", 1.0, 4.0, 1.0, "dpb", "v1",   "p1",  "p1_b"),
-    ("xrdpt", "tgate", 1.0, 4.0, 1.0, "dpt", "vcmi", "z",   "z_b"),
-    ("xrdpb", "tgate", 1.0, 4.0, 1.0, "dpb", "vcm",  "z",   "z_b"),
-    ("xsdnt", "tgate", 1.0, 4.0, 1.0, "dnt", "s1",   "p2",  "p2_b"),
-    ("xsdnb", "tgate", 1.0, 4.0, 1.0, "dnb", "v1",   "p2",  "p2_b"),
-    ("xrdnt", "tgate", 1.0, 4.0, 1.0, "dnt", "vcmi", "z",   "z_b"),
-    ("xrdnb", "tgate", 1.0, 4.0, 1.0, "dnb", "vcm",  "z",   "z_b"),
-    ("xscpl", "tgate", 1.0, 4.0, 1.0, "cpl", "v2",   "p1",  "p1_b"),
-    ("xscpr", "tgate", 1.0, 4.0, 1.0, "cpr", "s1",   "p1",  "p1_b"),
-    ("xrcpl", "tgate", 1.0, 4.0, 1.0, "cpl", "vcm",  "p2z", "p2z_b"),
-    ("xrcpr", "tgate", 1.0, 4.0, 1.0, "cpr", "vcmi", "p2z", "p2z_b"),
-    ("xscnl", "tgate", 1.0, 4.0, 1.0, "cnl", "v2",   "p2",  "p2_b"),
-    ("xscnr", "tgate", 1.0, 4.0, 1.0, "cnr", "s1",   "p2",  "p2_b"),
-    ("xrcnl", "tgate", 1.0, 4.0, 1.0, "cnl", "vcm",  "p1z", "p1z_b"),
-    ("xrcnr", "tgate", 1.0, 4.0, 1.0, "cnr", "vcmi", "p1z", "p1z_b"),
+    # name    kind     wn   wp    l    a      b       gate    gate_b
+    ("xrs1",  "nmos",  1.0, None, 0.5, "s1",  "vret", "z",    None),
+    ("xpark", "tgate", 1.0, 4.0,  1.0, "v1",  "vcm",  "park", "park_b"),
+    ("xsgin", "tgate", 0.3, 1.2,  0.5, "gl",  "vin",  "p1",   "p1_b"),
+    ("xsgcm", "tgate", 0.3, 1.2,  0.5, "gl",  "vcm",  "p2z",  "p2z_b"),
+    ("xsdpt", "nmos",  1.0, None, 0.5, "dpt", "s1",   "e1",   None),
+    ("xsdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "v1",   "p1",   "p1_b"),
+    ("xrdpt", "nmos",  1.0, None, 0.5, "dpt", "vret", "z",    None),
+    ("xrdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "vcm",  "z",    "z_b"),
+    ("xsdnt", "nmos",  1.0, None, 0.5, "dnt", "s1",   "e2",   None),
+    ("xsdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "v1",   "p2",   "p2_b"),
+    ("xrdnt", "nmos",  1.0, None, 0.5, "dnt", "vret", "z",    None),
+    ("xrdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "vcm",  "z",    "z_b"),
+    ("xscpl", "tgate", 1.0, 4.0,  1.0, "cpl", "v2",   "p1",   "p1_b"),
+    ("xscpr", "nmos",  1.0, None, 0.5, "cpr", "s1",   "e1",   None),
+    ("xrcpl", "tgate", 1.0, 4.0,  1.0, "cpl", "vcm",  "p2z",  "p2z_b"),
+    ("xrcpr", "nmos",  1.0, None, 0.5, "cpr", "vret", "p2z",  None),
+    ("xscnl", "tgate", 1.0, 4.0,  1.0, "cnl", "v2",   "p2",   "p2_b"),
+    ("xscnr", "nmos",  1.0, None, 0.5, "cnr", "s1",   "e2",   None),
+    ("xrcnl", "tgate", 1.0, 4.0,  1.0, "cnl", "vcm",  "p1z",  "p1z_b"),
+    ("xrcnr", "nmos",  1.0, None, 0.5, "cnr", "vret", "p1z",  None),
 ]
 
 # ota1 of ip/ota.spice on integ1's nets, inp = vcmi, inn = s1, out = v1
@@ -72,7 +73,7 @@ ARRAY = [
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
 # the halves' plates are kept apart, and the summing node sits between v1 and vcmi
-TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "dpt", "cpr", "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
+TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "vret", "dpt", "cpr", "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
                "cnr", "dnt", "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2",
                "vbp", "vcp", "vcn", "vbn", "vss"]
 

@@ -4,10 +4,8 @@ comparator decisions near zero, with and without the sar kick on its input
 .include ip/preamp.spice
 .include ip/latch.spice
 
-* the integration that the whole-filter decks take wherever the latch acts
-* reltol 1e-3 leaves errors near a millivolt on the floating comparator nodes, and rshunt lets
-* the slow operating point converge (1e-15 S adds 0.003 fC a phase on a floating plate)
-.option method=trap reltol=3e-4 rshunt=1e15
+* the integration of the whole-filter decks: trapezoidal at the configuration's reltol and rshunt
+.option method=trap
 
 xb ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 

@@ -9,6 +9,9 @@ scalp cost of a whole-filter period
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
+* trapezoidal integration at the configuration's reltol, as in the comparator bench
+.option method=trap
+
 * input at vcm through calibration and on into the idle periods
 vvin vins 0 {vdd/2}
 rvin vins vin 1k

@@ -9,6 +9,9 @@ scalp step response
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
+* trapezoidal integration at the configuration's reltol, as in the comparator bench
+.option method=trap
+
 * full-scale step once calibration is done: 0.25 v at 1.08 v, 0.3 v from 1.2 v
 .param step_sign=-1
 .param vstep={step_sign*(vdd < 1.19 ? 0.25 : 0.3)}
@@ -18,7 +21,7 @@ rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(ph1) v(ph1e) v(ph2) v(sar) v(vin) v(vcm) v(xdut.run) v(xdut.selp) v(xdut.seln)
+.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(vin) v(vcm) v(xdut.run) v(xdut.selp) v(xdut.seln)
 +  v(xdut.xo.s3) v(xdut.xi2.ap0l) v(xdut.xi2.ap0r) v(xdut.xi2.ap1l) v(xdut.xi2.ap1r)
 +  v(xdut.xi2.an0l) v(xdut.xi2.an0r) v(xdut.xi2.an1l) v(xdut.xi2.an1r)
 
@@ -36,12 +39,16 @@ let an1 = v(xdut.xi2.an1l) - v(xdut.xi2.an1r)
 let vdd = v(vdd)
 let ph1 = v(ph1)
 let ph1e = v(ph1e)
+let clk = v(clk)
 let ph2 = v(ph2)
+let ph2e = v(ph2e)
+let vout = v(vout)
+let cmp = v(xdut.cmp)
 let sar = v(sar)
 let vin = v(vin)
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat vdd ph1 ph1e ph2 run selp seln sar vin vcm s3 ap0 ap1 an0 an1
+wrdata step.dat vdd clk ph1 ph1e ph2 ph2e run selp seln sar vout cmp vin vcm s3 ap0 ap1 an0 an1
 .endc
 .end

@@ -6,14 +6,13 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* clk and phases, each from a kit inverter fed by a 0.2 ns edge
-* sharper source edges share fewer solver points with the inverters' own edges.
+* clk and phases, each from a kit inverter fed by a 1 ns edge
 * clk rises and falls with the sar reset's edges, 20 ns into each gap, so the two share one cluster of time steps
-vclkn clkn 0 pulse({vdd} 0 19.9n 0.2n 0.2n {per/2-50.2n} {per})
-vph1n ph1n 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-100.2n} {per})
-vph1en ph1en 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-140.2n} {per})
-vph2n ph2n 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-100.2n} {per})
-vph2en ph2en 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-140.2n} {per})
+vclkn clkn 0 pulse({vdd} 0 19.5n 1n 1n {per/2-51n} {per})
+vph1n ph1n 0 pulse({vdd} 0 49.5n 1n 1n {per/2-101n} {per})
+vph1en ph1en 0 pulse({vdd} 0 49.5n 1n 1n {per/2-141n} {per})
+vph2n ph2n 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-101n} {per})
+vph2en ph2en 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-141n} {per})
 xiclk clk clkn vddb 0 sg13g2_inv_4
 xiph1 ph1 ph1n vddb 0 sg13g2_inv_4
 xiph1e ph1e ph1en vddb 0 sg13g2_inv_4
@@ -21,7 +20,7 @@ xiph2 ph2 ph2n vddb 0 sg13g2_inv_4
 xiph2e ph2e ph2en vddb 0 sg13g2_inv_4
 
 * reset released a quarter period into ph1, away from every clk edge
-vrst rst 0 pwl(0 {vdd} {release+0.4n} {vdd} {release+0.6n} 0)
+vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 xirst rstn rst vddb 0 sg13g2_inv_1
 
 * references through the source impedance
@@ -31,7 +30,7 @@ ib vddb ibias dc 1u
 rib vddb ibias 100meg
 
 * sar load, closed while ph1 is high and reset to vss from 20 ns after it opens
-vsrn srn 0 pulse(0 {vdd} 19.9n 0.2n 0.2n {per/2-50.2n} {per})
+vsrn srn 0 pulse(0 {vdd} 19.5n 1n 1n {per/2-51n} {per})
 xisr sarrst srn vddb 0 sg13g2_inv_1
 xiph1b ph1_b ph1 vddb 0 sg13g2_inv_1
 xns vout ph1 sar 0 sg13_lv_nmos w=4u l=0.13u

@@ -9,13 +9,16 @@ scalp stopband
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
+* trapezoidal integration at the configuration's reltol, as in the comparator bench
+.option method=trap
+
 * 20 khz tone, 200 mv peak, from the start; the input mux holds vcm until calibration is done
 vvin vins 0 sin({vdd/2} 0.2 20k 0 0 0)
 rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(ph1) v(ph1e) v(sar) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
+.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
 
 .control
 * 154 periods
@@ -25,11 +28,15 @@ let s3 = v(xdut.xo.s3)
 let vdd = v(vdd)
 let ph1 = v(ph1)
 let ph1e = v(ph1e)
+let clk = v(clk)
+let ph2e = v(ph2e)
+let vout = v(vout)
+let cmp = v(xdut.cmp)
 let sar = v(sar)
 let vin = v(vin)
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata stopband.dat vdd ph1 ph1e run sar vin vcm s3
+wrdata stopband.dat vdd clk ph1 ph1e ph2e run sar vout cmp vin vcm s3
 .endc
 .end

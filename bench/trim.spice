@@ -9,10 +9,9 @@ scalp offset trim
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* the integration under which the comparator bench decides +/-1 mV right at every corner
-* reltol 1e-3 leaves errors near a millivolt on the floating comparator nodes, and rshunt lets
-* the slow operating point converge (1e-15 S adds 0.003 fC a phase on a floating plate)
-.option method=trap reltol=3e-4 rshunt=1e15
+* trapezoidal integration at the configuration's reltol, under which the comparator bench decides
+* +/-1 mV right at every corner
+.option method=trap
 
 * input at vcm, so vout - vcm is the offset
 vvin vins 0 {vdd/2}

@@ -39,3 +39,25 @@ def wrong(inputs, decided, threshold):
         raise DecisionError(f"{inputs.size} inputs against {decided.size} decisions")
     clear = np.abs(inputs) > threshold
     return int(np.count_nonzero(clear & ((inputs > 0) != decided)))
+
+
+# the search's decision periods, counted from run rising, and the input below which a decision
+# may go either way
+SEARCH_PERIODS = range(30, 35)
+CLEAR_INPUT = 1e-3
+
+
+def search(data, vdd, periods=SEARCH_PERIODS):
+    """Strobe instant, vout - vcm there and the decision of each listed active period (from 1)."""
+    strobe, register = strobes(data, vdd, after=sampling.run_start(data, vdd))
+    if strobe.size < max(periods):
+        raise DecisionError(f"{strobe.size} strobes after run rises, {max(periods)} needed")
+    chosen = [period - 1 for period in periods]
+    inputs, decided = read(data, vdd, "vout", "cmp", strobe[chosen], register[chosen])
+    return strobe[chosen], inputs, decided
+
+
+def search_wrong(data, vdd):
+    """Decisions of the calibration search against a clear input."""
+    _, inputs, decided = search(data, vdd)
+    return float(wrong(inputs, decided, CLEAR_INPUT))

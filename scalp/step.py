@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, sampling, waves
+from . import decisions, fit, sampling, waves
 
 RATE = 120e3
 FIT_PERIODS = 300
 BEFORE = 5
-COLUMNS = ("time", "vdd", "ph1", "ph1e", "ph2", "run", "selp", "seln", "sar", "vin", "vcm", "s3",
-           "ap0", "ap1", "an0", "an1")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2", "ph2e", "run", "selp", "seln", "sar", "vout", "cmp",
+           "vin", "vcm", "s3", "ap0", "ap1", "an0", "an1")
 
 
 def step_index(drive):
@@ -52,6 +52,7 @@ def figures(data, vdd):
         "vout_final_mv": (output[first + FIT_PERIODS - 1] - output[first - 1]) * 1e3,
         "s3_min_v": sampling.active_min(data, "s3", vdd),
         "a_held_change_mv": held * 1e3,
+        "wrong_decisions": decisions.search_wrong(data, vdd),
     }
 
 

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sampling, waves
+from . import decisions, sampling, waves
 
 RATE = 120e3
 TONE = 20e3
 SETTLE_PERIODS = 100
-COLUMNS = ("time", "vdd", "ph1", "ph1e", "run", "sar", "vin", "vcm", "s3")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2e", "run", "sar", "vout", "cmp", "vin", "vcm", "s3")
 
 
 class ToneError(ValueError):
@@ -57,6 +57,7 @@ def figures(data, vdd):
         "tone_in_mv": tone_in * 1e3,
         "tone_out_mv": tone_out * 1e3,
         "s3_min_v": sampling.active_min(data, "s3", vdd),
+        "wrong_decisions": decisions.search_wrong(data, vdd),
     }
 
 

@@ -8,13 +8,11 @@ import numpy as np
 from . import decisions, sampling, waves
 
 PRETRIM_PERIOD = 29
-DECISION_PERIODS = range(30, 35)
+DECISION_PERIODS = decisions.SEARCH_PERIODS
 TRIMMED_PERIODS = range(60, 70)
 TRIM_BITS = ("trim0", "trim1", "trim2", "trim3", "trim4")
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "rstn", "caldone", "cfsel", "sar", "vout", "cmp", "vcm",
            "idd") + TRIM_BITS
-# a decision against an input this large voids the run
-CLEAR_INPUT = 1e-3
 
 
 class TrimError(ValueError):
@@ -56,19 +54,14 @@ def mean_current(data, start, stop):
 
 def search(data, vdd):
     """vout - vcm at the strobe of each decision period, the trial code there and the decision."""
-    strobe, register = decisions.strobes(data, vdd, after=sampling.run_start(data, vdd))
-    if strobe.size < max(DECISION_PERIODS):
-        raise TrimError(f"{strobe.size} strobes after run rises, {max(DECISION_PERIODS)} needed")
-    chosen = [period - 1 for period in DECISION_PERIODS]
-    strobe, register = strobe[chosen], register[chosen]
-    inputs, decided = decisions.read(data, vdd, "vout", "cmp", strobe, register)
+    strobe, inputs, decided = decisions.search(data, vdd, DECISION_PERIODS)
     codes = sampling.code(data, TRIM_BITS, strobe, vdd)
     values = {}
     for period, value, code, high in zip(DECISION_PERIODS, inputs, codes, decided):
         values[f"decision{period}_vout_mv"] = value * 1e3
         values[f"decision{period}_code"] = float(code)
         values[f"decision{period}"] = float(high)
-    values["wrong_decisions"] = float(decisions.wrong(inputs, decided, CLEAR_INPUT))
+    values["wrong_decisions"] = float(decisions.wrong(inputs, decided, decisions.CLEAR_INPUT))
     return values
 
 

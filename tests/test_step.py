@@ -9,7 +9,10 @@ IDEAL_B = [0.0, 0.0, -8 / 783]
 IDEAL_A = [1.0, -50 / 27, 25 / 29]
 
 
-def bench(gain=1.0, step_at=40, periods=345, size=-0.25, held=None):
+SEARCH = {30: (0.004, 1), 31: (-0.002, 0), 32: (0.0015, 1), 33: (-0.0005, 1), 34: (0.0003, 0)}
+
+
+def bench(gain=1.0, step_at=40, periods=345, size=-0.25, held=None, search=SEARCH):
     drive = np.where(np.arange(periods) >= step_at, size, 0.0)
     output = gain * lfilter(IDEAL_B, IDEAL_A, drive)
     values = {"vout": output, "vin": drive, "s3": np.full(periods, 0.25),
@@ -17,6 +20,7 @@ def bench(gain=1.0, step_at=40, periods=345, size=-0.25, held=None):
     for name in ("ap0", "ap1", "an0", "an1"):
         values[name] = np.zeros(periods)
     data = synthetic.transient(values)
+    synthetic.strobed(data, *synthetic.decision_inputs(periods, search), keep_vout=True)
     if held is not None:
         held(data)
     return data
@@ -31,6 +35,13 @@ def test_ideal_filter_figures():
     assert values["vout_final_mv"] == pytest.approx(250.0, abs=1.0)
     assert values["s3_min_v"] == pytest.approx(0.25)
     assert values["a_held_change_mv"] == pytest.approx(0.0)
+
+
+def test_calibration_decisions_are_checked():
+    assert step.figures(bench(), 1.08)["wrong_decisions"] == 0
+    wrong = dict(SEARCH)
+    wrong[31] = (-0.002, 1)
+    assert step.figures(bench(search=wrong), 1.08)["wrong_decisions"] == 1
 
 
 def test_half_gain_reads_minus_six_db():

@@ -54,9 +54,12 @@ def test_bench_figures():
     vin = sine(0.2, count)
     vout = np.r_[0.0, -0.01 * vin[:-1]]
     values = synthetic.transient({"vout": vout, "vin": vin, "s3": np.full(count, 0.3)})
+    right = {30: (0.003, 1), 31: (-0.003, 0), 32: (0.002, 1), 33: (0.0002, 0), 34: (-0.002, 0)}
+    synthetic.strobed(values, *synthetic.decision_inputs(count, right), keep_vout=True)
     figures = tone.figures(values, 1.08)
     assert figures["atten_20k_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["s3_min_v"] == pytest.approx(0.3)
+    assert figures["wrong_decisions"] == 0
 
 
 def test_bench_too_short_fails():

@@ -7,36 +7,6 @@ from scalp import trim
 PERIODS = 72
 
 
-def strobed(data, inputs, decided, vdd=1.08):
-    """Add ph2e, vout during ph2 and a latched cmp to a synthetic run, one value per active period."""
-    time = data["time"]
-    period = synthetic.PERIOD
-    index = np.floor(time / period).astype(int) - 3
-    phase = np.mod(time, period)
-    inputs = np.asarray(inputs, dtype=float)
-    decided = np.asarray(decided, dtype=float)
-    valid = (index >= 0) & (index < inputs.size)
-    in_ph2 = valid & (phase >= period / 2 + 50e-9)
-    # a 60 mV kick stands on vout outside ph2, so a read at the wrong instant fails
-    data["vout"] = data["vcm"] + np.where(in_ph2, inputs[np.clip(index, 0, inputs.size - 1)], -0.06)
-    data["ph2e"] = synthetic.square(time, period / 2 + 50e-9, period - 90e-9, vdd)
-    # the latch holds each decision from its strobe to the next one
-    strobe_index = np.floor((time + 90e-9) / period).astype(int) - 4
-    held = np.where((strobe_index >= 0) & (strobe_index < decided.size),
-                    decided[np.clip(strobe_index, 0, decided.size - 1)], 0.0)
-    data["cmp"] = held * vdd
-    return data
-
-
-def decision_inputs(count, values):
-    inputs = np.zeros(count)
-    decided = np.zeros(count)
-    for period, (value, high) in values.items():
-        inputs[period - 1] = value
-        decided[period - 1] = high
-    return inputs, decided
-
-
 RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0006, 1), 34: (0.002, 1)}
 
 
@@ -55,7 +25,7 @@ def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=3
     data = synthetic.transient(values)
     for name in ("cfsel", "caldone") + trim.TRIM_BITS:
         data[name] = data[name] * 1.08
-    return strobed(data, *decision_inputs(count, search))
+    return synthetic.strobed(data, *synthetic.decision_inputs(count, search))
 
 
 def test_figures():

@@ -59,6 +59,43 @@ def transient(values, vdd=1.08, reset_periods=3, columns=None):
     return data
 
 
+def strobed(data, inputs, decided, vdd=1.08, keep_vout=False):
+    """Add ph2e, vout during ph2 and a latched cmp to a synthetic run, one value per active period.
+
+    With keep_vout, vout is written only where inputs are given, so a run's other values stand.
+    """
+    time = data["time"]
+    period = PERIOD
+    index = np.floor(time / period).astype(int) - 3
+    phase = np.mod(time, period)
+    inputs = np.asarray(inputs, dtype=float)
+    decided = np.asarray(decided, dtype=float)
+    valid = (index >= 0) & (index < inputs.size)
+    in_ph2 = valid & (phase >= period / 2 + 50e-9)
+    # a 60 mV kick stands on vout outside ph2, so a read at the wrong instant fails
+    vout = data["vcm"] + np.where(in_ph2, inputs[np.clip(index, 0, inputs.size - 1)], -0.06)
+    if keep_vout and "vout" in data:
+        given = valid & (inputs[np.clip(index, 0, inputs.size - 1)] != 0)
+        vout = np.where(given, vout, data["vout"])
+    data["vout"] = vout
+    data["ph2e"] = square(time, period / 2 + 50e-9, period - 90e-9, vdd)
+    # the latch holds each decision from its strobe to the next one
+    strobe_index = np.floor((time + 90e-9) / period).astype(int) - 4
+    held = np.where((strobe_index >= 0) & (strobe_index < decided.size),
+                    decided[np.clip(strobe_index, 0, decided.size - 1)], 0.0)
+    data["cmp"] = held * vdd
+    return data
+
+
+def decision_inputs(count, values):
+    inputs = np.zeros(count)
+    decided = np.zeros(count)
+    for period, (value, high) in values.items():
+        inputs[period - 1] = value
+        decided[period - 1] = high
+    return inputs, decided
+
+
 def write(path, data):
     names = list(data)
     table = np.column_stack([data[name] for name in names])

@@ -4,7 +4,8 @@ loop gain of the output stage's ota in its ph2 transfer loop and its ph1 hold lo
 * tv = -v(ota side) / v(load side) with the voltage source, ti = i(into ota) / i(into load) with the
 * current source, each driven alone in its own ac run.
 * cx, 1.6 pf from the summing node to vss, is one cap_cmim of the same area as its eight units.
-* a 1 mh inductor from a shifted copy of the output sets the summing node's dc point only.
+* a 1e6 h inductor from a shifted copy of the output sets the summing node's dc point only.
+* summing-side switches are nmos alone, as in the output stage.
 
 vsup vdd 0 {vdd}
 ib 0 ibias dc 1u
@@ -22,15 +23,15 @@ xota3 vcmi s3 o3 vbp vcp vcn vbn vdd 0 ota
 xcs3 xf3 cs3l cap_cmim w=20u l=20u
 vcs3 cs3l vcm dc 0
 xdac3 xf3 0 cap_cmim w=6.8u l=6.8u
-xsx3 xf3 s3 on onb vdd 0 tgate
-xsft3 s3 cft3 on onb vdd 0 tgate
+xsx3 xf3 on s3 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsft3 s3 on cft3 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xcf3 cft3 cfb3 cap_cmim w=28.2u l=28.2u
 xsfb3 cfb3 vout3 on onb vdd 0 tgate
 * cfb clearing: its off switches load s3 and vout
-xsoff3a s3 cfo3t onb on vdd 0 tgate
+xsoff3a s3 onb cfo3t 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsoff3b cfo3b vout3 onb on vdd 0 tgate
 xcfo3 cfo3t cfo3b cap_cmim w=28.2u l=28.2u
-xsclr3a cfo3t vcmi on onb vdd 0 tgate
+xsclr3a cfo3t on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsclr3b cfo3b vcm on onb vdd 0 tgate
 xhold3 vout3 0 cap_cmim w=73u l=73u
 xcx3 s3 0 cap_cmim w=32.5u l=32.5u
@@ -53,15 +54,15 @@ xota4 vcmi s4 o4 vbp vcp vcn vbn vdd 0 ota
 xcs4 xf4 cs4l cap_cmim w=20u l=20u
 vcs4 cs4l vcm dc 0
 xdac4 xf4 0 cap_cmim w=6.8u l=6.8u
-xsx4 xf4 s4 onb on vdd 0 tgate
-xse4 xf4 vcmi on onb vdd 0 tgate
-xsft4 s4 cft4 on onb vdd 0 tgate
+xsx4 xf4 onb s4 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xse4 xf4 on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsft4 s4 on cft4 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xcf4 cft4 cfb4 cap_cmim w=28.2u l=28.2u
 xsfb4 cfb4 vout4 on onb vdd 0 tgate
-xsoff4a s4 cfo4t onb on vdd 0 tgate
+xsoff4a s4 onb cfo4t 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsoff4b cfo4b vout4 onb on vdd 0 tgate
 xcfo4 cfo4t cfo4b cap_cmim w=28.2u l=28.2u
-xsclr4a cfo4t vcmi on onb vdd 0 tgate
+xsclr4a cfo4t on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsclr4b cfo4b vcm on onb vdd 0 tgate
 xhold4 vout4 0 cap_cmim w=73u l=73u
 xcx4 s4 0 cap_cmim w=32.5u l=32.5u

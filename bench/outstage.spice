@@ -35,13 +35,20 @@ bv2 v2s 0 v={vdd/2 + fs * v(half) * v(seg)}
 rv2 v2s v2 100k
 xcv2 v2 0 cap_cmim w=36.5u l=36.5u
 
-* vret tied to vcmi until the bias block gives it
-xo v2 vout vcm vcmi vcmi xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
+* vret from a follower of vcmi, as the bias block gives it: 4 ua tail, 2.9 pf
+xfrt rtail vbp vdd vdd sg13_lv_pmos w=7.2u l=2u ng=4
+xfrm rm vcmi rtail vdd sg13_lv_pmos w=16u l=1u ng=4
+xfro vret vret rtail vdd sg13_lv_pmos w=16u l=1u ng=4
+xfrmn rm rm 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xfron vret rm 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xfrc vret 0 cap_cmim w=44u l=44u
+
+xo v2 vout vcm vcmi vret xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
 +  vbp vcp vcn vbn vdd 0 outstage
 xlt t0 vddb vddb 0 sg13g2_inv_1
 xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 
-.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi)
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi) v(vret)
 
 .control
 * 24 active periods and the clk edge after them
@@ -58,8 +65,9 @@ let vcm = v(vcm)
 let s3 = v(xo.s3)
 let v2 = v(v2)
 let vcmi = v(vcmi)
+let vret = v(vret)
 set wr_singlescale
 set wr_vecnames
-wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi
+wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi vret
 .endc
 .end

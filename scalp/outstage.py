@@ -7,11 +7,13 @@ import numpy as np
 
 from . import sampling, trim, waves
 
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2", "vcmi")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2", "vcmi", "vret")
 SEGMENTS = {"first": range(1, 9), "second": range(9, 17), "zero": range(17, 25)}
 # offsets from the last six zero-input periods, three on each feedback capacitor
 OFFSET_PERIODS = range(19, 25)
 SETTLE_WINDOW = 1e-6
+# vout is read this long before the sar load's gate opens, clear of the gate's own charge
+GATE_LEAD = 10e-9
 
 
 class OutstageError(ValueError):
@@ -60,6 +62,7 @@ def figures(data, vdd):
         values[f"settle_{name}_mv"] = float(np.max(np.abs(changes[1:]))) * 1e3
         _, drift = strobe_outputs(data, vdd, starts, periods, name="vcmi")
         values[f"vcmi_drift_{name}_mv"] = float(np.max(np.abs(drift[1:]))) * 1e3
+    values["settle_full_mv"] = max(values["settle_first_mv"], values["settle_second_mv"])
 
     edges = sampling.periods(data, vdd)
     if edges.size < max(OFFSET_PERIODS):
@@ -70,11 +73,15 @@ def figures(data, vdd):
     cfa, cfb = trim.split_offsets(held, holders)
     # the output transferred in ph2 of one period is held by the sar load in ph1 of the next
     strobed, _ = strobe_outputs(data, vdd, starts, [period - 1 for period in OFFSET_PERIODS])
+    before = edges[chosen] - GATE_LEAD
+    kept = sampling.sample(data, "vout", before) - sampling.sample(data, "vcm", before)
     values.update({
         "offset_cfa_mv": cfa * 1e3,
         "offset_cfb_mv": cfb * 1e3,
         "offset_cf_diff_mv": (cfa - cfb) * 1e3,
+        "offset_cf_mismatch_mv": abs(cfa - cfb) * 1e3,
         "strobe_to_held_mv": float(np.max(np.abs(strobed - held))) * 1e3,
+        "hold_change_mv": float(np.max(np.abs(kept - strobed))) * 1e3,
     })
     return values
 

@@ -51,24 +51,38 @@ def test_figures():
     assert values["offset_cfa_mv"] == pytest.approx(2.0)
     assert values["offset_cfb_mv"] == pytest.approx(-1.0)
     assert values["offset_cf_diff_mv"] == pytest.approx(3.0)
+    assert values["offset_cf_mismatch_mv"] == pytest.approx(3.0)
     assert values["settle_zero_mv"] == pytest.approx(0.0, abs=1e-9)
     assert values["strobe_to_held_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["hold_change_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_held_output_against_the_strobe_of_the_period_before():
-    values = outstage.figures(bench(held_shift=0.0004), VDD)
+    for shift in (0.0004, -0.0008):
+        values = outstage.figures(bench(held_shift=shift), VDD)
+        assert values["strobe_to_held_mv"] == pytest.approx(abs(shift) * 1e3)
+        assert values["hold_change_mv"] == pytest.approx(abs(shift) * 1e3)
+
+
+def test_sar_gate_step_is_no_hold_change():
+    data = bench()
+    data["sar"] = np.where(data["sar"] > 0.1, data["sar"] + 0.0004, data["sar"])
+    values = outstage.figures(data, VDD)
     assert values["strobe_to_held_mv"] == pytest.approx(0.4)
+    assert values["hold_change_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_capacitors_in_both_orders():
     values = outstage.figures(bench(cfa=-0.001, cfb=0.002), VDD)
     assert values["offset_cfa_mv"] == pytest.approx(-1.0)
     assert values["offset_cfb_mv"] == pytest.approx(2.0)
+    assert values["offset_cf_diff_mv"] == pytest.approx(-3.0)
+    assert values["offset_cf_mismatch_mv"] == pytest.approx(3.0)
 
 
 def test_settling_error_is_the_change_before_the_strobe():
     values = outstage.figures(bench(settle=0.5e-3), VDD)
-    for name in ("first", "second", "zero"):
+    for name in ("first", "second", "zero", "full"):
         assert values[f"settle_{name}_mv"] == pytest.approx(0.5, rel=0.05)
 
 

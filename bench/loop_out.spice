@@ -11,6 +11,16 @@ vsup vdd 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
 xbias ibias vbp vcp vcn vbn vcmi vdd 0 bias
+* vret from a follower of vcmi, as the bias block gives it
+* the summing-side switches then see a few millivolts across them, as in the circuit; with both
+* ends at vcmi exactly the ff 105 c operating point does not converge
+xfrt rtail vbp vdd vdd sg13_lv_pmos w=7.2u l=2u ng=4
+xfrm rm vcmi rtail vdd sg13_lv_pmos w=16u l=1u ng=4
+xfro vret vret rtail vdd sg13_lv_pmos w=16u l=1u ng=4
+xfrmn rm rm 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xfron vret rm 0 0 sg13_lv_nmos w=2u l=4u ng=1
+xfrc vret 0 cap_cmim w=44u l=44u
+
 vvcm vcmsrc 0 {vdd/2}
 rvcm vcmsrc vcm 1k
 
@@ -31,7 +41,7 @@ xsfb3 cfb3 vout3 on onb vdd 0 tgate
 xsoff3a s3 onb cfo3t 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsoff3b cfo3b vout3 onb on vdd 0 tgate
 xcfo3 cfo3t cfo3b cap_cmim w=28.2u l=28.2u
-xsclr3a cfo3t on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsclr3a cfo3t on vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsclr3b cfo3b vcm on onb vdd 0 tgate
 xhold3 vout3 0 cap_cmim w=73u l=73u
 xcx3 s3 0 cap_cmim w=32.5u l=32.5u
@@ -55,14 +65,14 @@ xcs4 xf4 cs4l cap_cmim w=20u l=20u
 vcs4 cs4l vcm dc 0
 xdac4 xf4 0 cap_cmim w=6.8u l=6.8u
 xsx4 xf4 onb s4 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xse4 xf4 on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xse4 xf4 on vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsft4 s4 on cft4 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xcf4 cft4 cfb4 cap_cmim w=28.2u l=28.2u
 xsfb4 cfb4 vout4 on onb vdd 0 tgate
 xsoff4a s4 onb cfo4t 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsoff4b cfo4b vout4 onb on vdd 0 tgate
 xcfo4 cfo4t cfo4b cap_cmim w=28.2u l=28.2u
-xsclr4a cfo4t on vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsclr4a cfo4t on vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xsclr4b cfo4b vcm on onb vdd 0 tgate
 xhold4 vout4 0 cap_cmim w=73u l=73u
 xcx4 s4 0 cap_cmim w=32.5u l=32.5u

@@ -3,8 +3,8 @@ output stage with its phases, trim dac and sar load, v2 driven per half as integ
 .include bench/stimulus.spice
 .include ip/outstage.spice
 
-* the integration of the whole-filter decks
-.option method=trap reltol=3e-4 rshunt=1e15
+* the integration of the whole-filter decks: trapezoidal at the configuration's reltol and rshunt
+.option method=trap
 
 * full scale at the output, and the sign of the first segment
 .param fs={vdd < 1.1 ? 0.25 : 0.3}
@@ -40,7 +40,7 @@ xo v2 vout vcm vcmi vret xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cf
 xlt t0 vddb vddb 0 sg13g2_inv_1
 xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 
-.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi)
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi) v(vret)
 
 .control
 * 24 active periods and the clk edge after them
@@ -57,8 +57,9 @@ let vcm = v(vcm)
 let s3 = v(xo.s3)
 let v2 = v(v2)
 let vcmi = v(vcmi)
+let vret = v(vret)
 set wr_singlescale
 set wr_vecnames
-wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi
+wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi vret
 .endc
 .end

@@ -7,12 +7,14 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * clk and phases, each from a kit inverter fed by a 1 ns edge
-* clk rises and falls with the sar reset's edges, 20 ns into each gap, so the two share one cluster of time steps
-vclkn clkn 0 pulse({vdd} 0 19.5n 1n 1n {per/2-51n} {per})
+* clk switches with the sar reset, 20 ns into each gap, so the two share one cluster of time steps.
+* No two sources break at the same instant: ngspice stopped with "timestep too small" exactly
+* where ph2 and ph2e began their ramps together, so clk and each early phase lead by 0.5 ns
+vclkn clkn 0 pulse({vdd} 0 19.0n 1n 1n {per/2-51n} {per})
 vph1n ph1n 0 pulse({vdd} 0 49.5n 1n 1n {per/2-101n} {per})
-vph1en ph1en 0 pulse({vdd} 0 49.5n 1n 1n {per/2-141n} {per})
+vph1en ph1en 0 pulse({vdd} 0 49.0n 1n 1n {per/2-140.5n} {per})
 vph2n ph2n 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-101n} {per})
-vph2en ph2en 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-141n} {per})
+vph2en ph2en 0 pulse({vdd} 0 {per/2+49.0n} 1n 1n {per/2-140.5n} {per})
 xiclk clk clkn vddb 0 sg13g2_inv_4
 xiph1 ph1 ph1n vddb 0 sg13g2_inv_4
 xiph1e ph1e ph1en vddb 0 sg13g2_inv_4

@@ -9,9 +9,9 @@ scalp offset trim
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration at the configuration's reltol, under which the comparator bench decides
-* +/-1 mV right at every corner
-.option method=trap
+* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, under which the
+* comparator bench decides +/-1 mV right at every corner
+.option method=trap trtol=3
 
 * input at vcm, so vout - vcm is the offset
 vvin vins 0 {vdd/2}

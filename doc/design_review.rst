@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic, with no simulation. A second
-reading of the plan and the specification followed (cases R1 to R3). Each finding below was held
-against the plan, fixed there, and given a run that covers it. Runs named "pending" belong to parts
-that are not built yet and stand in ``signoff/pending``.
+reading of the plan and the specification followed (cases R1 to R3). The first whole circuit was
+then read as netlists and run in block and whole-filter decks (cases R4 to R11). Each finding below
+was held against the plan or the circuit, fixed there, and given a run that covers it. Runs named
+"pending" belong to parts that are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +20,9 @@ that are not built yet and stand in ``signoff/pending``.
      - A trial code applied on clk rising reaches vout only after the next strobe, so a search
        with one decision a period decides each bit on the previous trial.
      - high
-     - The latch is strobed on ph1e falling. The logic registers the decision and sets the next
-       trial on clk falling, so the new charge enters in the ph2 of the same period.
+     - The trial code is set on clk falling and its charge enters in the ph2 of the same period.
+       The latch is strobed when ph2e falls, on the vout of that trial, and the logic registers
+       the decision on the next clk rising (changed from the ph1e strobe by R6).
      - RTL testbench (every code, both signs, latency modelled). Trim bench prints the trial
        code and vout at each decision period.
    * - DR2
@@ -76,8 +78,8 @@ that are not built yet and stand in ``signoff/pending``.
    * - DR10
      - The latch strobe and the SAR-load disconnect shared one edge.
      - medium
-     - The latch is strobed on ph1e falling, 40 ns before ph1 falls. The bench opens the load
-       gate on ph1 falling and resets the load 20 ns later.
+     - The latch is strobed when ph2e falls, while no SAR load is connected (R6). The bench opens
+       the load gate on ph1 falling and resets the load 20 ns later.
      - Stimulus of every whole-filter bench.
    * - DR11
      - A full-scale step drives V1 beyond the folded cascode's range at 1.08 V and 105 C.
@@ -109,3 +111,87 @@ that are not built yet and stand in ``signoff/pending``.
        until reset. The DAC delivers the half-step charge in every ph2 while it is set.
      - RTL testbench checks ``half`` stays set, and the planted fault ``half_step_pulse``
        (a one-period pulse) must fail it. Trim bench reads the offset 25 periods later.
+   * - R4
+     - Both plates of D, C, B and F opened on one edge and G's input switch opened while D still
+       integrated, so 35 to 43 fF/V of switch charge reached the integrators and the DC gain read
+       +0.66 to +1.17 dB. With the order corrected, each OTA ran open loop from the early edge
+       to the next phase, its output ran to a rail and the runs stopped.
+     - high
+     - Summing side on the early phase (nmos alone), signal side on the main phase, G's input
+       switch on p1 and its vcm switch on p2z, each A copy's delivery on the early phase. A park
+       switch holds v1 and v2 at vcm from one gate after each main phase falls to the next phase,
+       when every plate on those nodes already floats on its other side, so no charge leaves the
+       summing-node island. G's switches are a seventh of the standard gate.
+     - Integrator benches with balanced full-scale inputs of both signs at every corner: rows
+       ``integ1_drift`` (0.25% of the input charge a period), ``integ1_drift_full`` (1.15%) and
+       ``integ2_drift`` (1%). Planted fault ``dp_switch_order`` (Dp's summing side back on p1)
+       fails ``integ1_drift``. The phase-generator bench holds the park's delay after the early
+       phases (``park_after_early``). Step bench ``dc_gain`` at every corner.
+   * - R5
+     - Under trapezoidal integration at reltol 1e-3 the latch decided against its input, so no
+       trimmed offset was reliable.
+     - high
+     - Every deck in which the latch acts runs trapezoidal integration with a truncation
+       tolerance of 3. Under it the comparator bench decides +/-1 mV right at every corner, with
+       and without a 130 mV kick; under trtol 7 it misread 12 decisions at fast and stopped at
+       slow.
+     - Comparator bench (``comparator_wrong_decisions``, ``comparator_small_decisions``) at every
+       corner. The trim, step and tone benches count their own decisions against a clear input
+       (rows ``trim_wrong_decisions``, ``trim_wrong_decisions_mismatch``,
+       ``step_wrong_decisions``, ``stopband_wrong_decisions``).
+   * - R6
+     - The preamplifier sat on vout through the 130 mV SAR kick at each ph1 start, which cost 2
+       to 4 mV of error, and its plate toggled on vout after calibration.
+     - medium
+     - The preamplifier auto-zeroes in ph1 with its plate on vcm, reads vout in ph2 only while
+       ``cal`` is high, and the latch is strobed when ph2e falls. The decision is registered on
+       clk rising and the next trial set on clk falling, one decision a period in periods 30 to
+       34, ``cal_done`` on clk falling of period 35.
+     - Comparator bench with the kicked input. RTL testbench (every code, both signs). Trim bench
+       prints vout - vcm at each strobe with its trial code and decision.
+   * - R7
+     - OTA3 ran open loop in reset, and inserting a cleared Cf stepped s3 by 0.72 (vout - vcm),
+       down to 0.058 V at fast.
+     - medium
+     - The reference switch on s3 is gone. In reset Cfa is connected and cleared at once, so the
+       loop is closed when run rises. A 1.6 pF capacitor from s3 to vss halves the swap step, and
+       vcmi is 0.3 vdd (0.32 to 0.40 V at every corner).
+     - Output-stage bench, ``output_summing_node_min`` for full-scale outputs of both signs at
+       every corner. ``vcmi_level`` on the integrator bench. Step and tone benches print s3's
+       minimum over the run.
+   * - R8
+     - vcmi, one 2.9 pF node, fed the OTA inputs and every return switch, jumped 31.6 mV at ph1
+       rise at fast, and vout followed it.
+     - medium
+     - vcmi comes from a resistor divider and feeds the OTA inputs alone. The reset, return and
+       sampling switches at the summing-node level go to vret, a 4 uA follower of vcmi with
+       2.9 pF. The difference Vx of the two cancels between the halves and reaches vout as about
+       1.6 Vx, inside the pre-trim offset.
+     - ``vcmi_settled`` (vcmi at each phase end within 0.1 mV) at every corner. The integrator
+       benches print vret's error.
+   * - R9
+     - 7 to 9 CPU seconds a period and stops at slow and in mismatch runs, so CI could not run
+       every sample.
+     - high
+     - Phase generator cut from 258 to 180 MOS, nmos-only switches at the summing-node level,
+       ``rshunt`` of 1e12 Ohm for the slow operating point, no two stimulus sources breaking at
+       the same instant, a shorter tone run. The 4 s target is not met under the integration that
+       R5 needs (design notes).
+     - Benchmark deck (``make cpu``), recorded in the design notes. The ``rshunt`` bench holds the
+       leakage it adds under 0.1 fC a phase. Any stopped run fails its rows in CI.
+   * - R10
+     - By hand calculation s1 and s2 could step below vss when a phase connects the other half's
+       integrating capacitor, so the idle plates' off switches would conduct.
+     - high
+     - Measured with full-scale inputs and both halves switched: s1 stays within 0.258 to
+       0.488 V and s2 within 0.113 to 0.663 V over the three corners, so no change beyond R4.
+     - Rows ``s1_rail_margin`` and ``s2_rail_margin`` (0.05 V) and ``d_idle_loss``,
+       ``b_idle_loss`` (2 fC a phase) on the integrator benches at every corner.
+   * - R11
+     - After R4 the transfer switch stayed closed for the ph2e lead while OTA2's loop was open,
+       about 7 mV on vout in ph2 only.
+     - medium
+     - The transfer switch is a short nmos on e2 with a half-width dummy, and the trim DAC's
+       plates still return on the delayed p2, after it.
+     - Output-stage bench rows ``output_settled_at_strobe``,
+       ``output_settled_at_strobe_full_scale`` and ``output_hold_change`` at every corner.

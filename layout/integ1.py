@@ -72,10 +72,11 @@ ARRAY = [
 # (top plate, bottom plate) of each unit letter
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
-# the halves' plates are kept apart, and the summing node sits between v1 and vcmi
-TRACK_ORDER = ["vdd", "v1", "s1", "vcmi", "vret", "dpt", "cpr", "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
-               "cnr", "dnt", "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2",
-               "vbp", "vcp", "vcn", "vbn", "vss"]
+# Summing-side tracks (s1 and the plates that join it) have quiet neighbours only, because a
+# femtofarad from s1 or a top plate to a net that differs between the halves is a charge error.
+TRACK_ORDER = ["vdd", "v1", "vcmi", "s1", "vret", "cpr", "vbp", "dpt", "vcp", "dnt", "vcn", "cnr", "vbn",
+               "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
+               "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2", "vss"]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),

@@ -3,12 +3,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 STEP_RUN := build/signoff/scalp.sim.step/spec/step/tt_vdd_1.08
 
-.PHONY: all rtl step test unit signoff gmid cpu crossings lock clean
+.PHONY: all rtl layout step test unit signoff gmid cpu crossings lock clean
 
 all: step
 
 rtl:
 	$(MAKE) -C rtl all
+
+# integ1 core and its device netlist, for signoff/integ1.toml
+layout:
+	$(MAKE) -C layout all
 
 step: rtl
 	$(SIGNOFF) sim signoff/scalp.toml step --corner tt --at vdd=1.08 | tee build/step.txt
@@ -20,7 +24,7 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "$(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

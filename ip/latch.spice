@@ -27,13 +27,13 @@ xsr1 q o1 qb vdd vss sg13g2_nand2_1
 xsr2 qb o2 q vdd vss sg13g2_nand2_1
 xbo cmp q vdd vss sg13g2_buf_1
 
-* est. wire
-* the inner nodes need their wire load too, or the regeneration at 1.2 V stops the transient
-cwo1 o1 vss 1f
-cwo2 o2 vss 1f
-cwx1 x1 vss 1f
-cwx2 x2 vss 1f
-cwt t vss 1f
-cwq q vss 1f
-cwqb qb vss 1f
+* est. wire, 4 ff on each inner node: the routing between the cross-coupled pairs and the
+* set-reset gates; with 1 ff the regeneration at the slow corner stopped the transient
+cwo1 o1 vss 4f
+cwo2 o2 vss 4f
+cwx1 x1 vss 4f
+cwx2 x2 vss 4f
+cwt t vss 4f
+cwq q vss 4f
+cwqb qb vss 4f
 .ends latch

@@ -25,10 +25,10 @@ unit: rtl
 	$(MAKE) -C rtl test
 
 signoff: rtl layout
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "$(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 gmid:
 	$(PYTHON) -m scalp.gmid
@@ -39,7 +39,7 @@ cpu: rtl
 
 # each block's shortest bench at the corners between the sign-off corners, outside CI
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs
-CROSSING_BENCHES := tgate ota loop startup ctrl
+CROSSING_BENCHES := tgate rshunt ota loop loop_out startup ctrl phasegen comparator integ1 integ2 outstage
 crossings: rtl
 	$(SIGNOFF) sim crossings/scalp.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while building the filter, each with its cause and fix. Figures come from the
-schematic unless stated, and each names the run that made it.
+schematic unless stated, and each names the run that made it. ``signoff sim`` runs are written
+as the bench and corner, for example ``step --corner tt --at vdd=1.08``; they were made with the
+configuration as committed at the time.
 
 Loop gain broken at the wrong node
 ----------------------------------
@@ -33,106 +35,197 @@ The configuration listed the standard-cell netlist under ``[spice] include``, wh
 already supplies the cells that a deck uses, so every cell was defined twice and ngspice warned
 on each. The include was dropped.
 
-Cost of a whole-filter period
------------------------------
+DC gain above one
+-----------------
 
-The plan expected 1.5 CPU seconds a period for about 340 devices. The top level has 646 MOS
-devices and 245 cap_cmim instances, of which the phase generator alone holds 258 devices, and a
-period takes about 760 time points because every switch control is a kit gate with its own
-sharp edge. Runs of the step and trim decks at tt, made with ``ngspice -b`` on copies of the
-decks that ``signoff sim`` wrote, one thread each and several at a time, gave:
+The first step run at tt and 1.08 V gave a DC gain of +0.66 dB for the falling input step and
++1.01 dB for the rising one, while the shape of the response matched H(z). A block bench of
+integ1 with v2 held at vcm -/+ 0.25 V showed v1p - v1n drifting 2.82 and 1.73 mV a period, 7.6%
+and 4.7% of the signal charge. Both plates of D and C opened on the same edge of p1 or p2, and
+the signal side lost that race because its pmos gate is one inverter ahead, while G's input
+switch opened on e1 while D still integrated. A 1u/1u plus 4u/1u transmission gate moves 35 to
+43 fF of channel charge per volt of signal, about 10% of G or C.
 
-.. list-table::
-   :header-rows: 1
+Every capacitor now opens its summing side on the early phase and its signal side on the main
+phase, G's input switch opens on p1 and its vcm switch on p2z, and each A copy delivers through
+a switch on the early phase. The integrator benches hold the residual drift (rows
+``integ1_drift``, ``integ1_drift_full`` and ``integ2_drift``), and the planted fault
+``dp_switch_order`` puts Dp's summing side back on p1 and fails ``integ1_drift`` at every corner
+(1.08% at tt against 0.0007% without it, integ1 bench with ``--at in_sign=1``).
 
-   * - Options
-     - Periods
-     - CPU seconds a period
-   * - gear, reltol 1e-4
-     - 45
-     - 23.8
-   * - gear, reltol 1e-4, KLU
-     - 5
-     - 19
-   * - gear, reltol 1e-3
-     - 5
-     - 11
-   * - gear, reltol 1e-3, KLU
-     - 45
-     - 12.5
-   * - gear, reltol 1e-3, KLU, xtrtol 7
-     - 19
-     - 9.6
-   * - trap, reltol 1e-3, KLU, xtrtol 7
-     - 35
-     - 6.6
+OTA outputs at a rail between phases
+------------------------------------
 
-Device evaluation takes 87% of the time (49.8 of 57.1 s in the 5-period reltol 1e-3 run), so
-the solver matters little and the number of devices and time points matters most. The XSPICE
-bridges of the co-simulated logic make ngspice drop trtol to 1, which doubles the time points;
-``set xtrtol=7`` restores the usual value and took a 5-period run from 56 to 31 s. With
-trapezoidal integration (next section) the step deck at tt ran 35 periods in 231 s with four
-other simulations on the machine, about 7 s a period. Against gear with reltol 1e-4 and trtol 1,
-the sampled output of periods 1 to 33 moved by 0.57 mV at most.
+With the release order above, every whole-filter run stopped with "timestep too small" (gear at
+275 us, trap at 579 and 738 us). From the early edge to the next phase no integrating capacitor
+is connected, so each OTA runs open loop, its output runs to a rail (v1 reached 1.03 V) and the
+next phase kicks its summing node. A switch that holds the summing node at a reference in that
+window would pass the input switch's charge out of the island and bring the gain error back.
 
-CPU budget
+A park switch (``xpark``) now holds v1 and v2 at vcm from one gate after each main phase falls
+until the next phase rises. By then every plate on v1 and v2 floats on its other side, because
+the summing sides opened on the early phase 40 ns before, so no charge leaves the island. The
+phase-generator bench holds the park's delay after the early phase (40.0 ns against a 25 ns
+row). G's switches were also cut to a seventh of the standard gate (0.3u/0.5u and 1.2u/0.5u,
+41 kOhm at most at slow), which shrinks the kick that each phase start gives the summing node.
+
+Integrator benches that hid the switch error
+--------------------------------------------
+
+A balanced integ1 bench keeps v1 at vcm, so it never showed the summing-node excursions that a
+full-scale input gives. Six preset periods now drive v1 to vcm -/+ full scale, and a second
+window measures there. At full scale the drift is mostly the OTA's finite gain (0.2 to 0.4 mV a
+period), which hid the switch error: a single misplaced switch moved it only from 0.21 to
+0.40 mV. The rows therefore read two windows, near vcm (switch charge alone, 0.25% of the input
+charge) and at full scale (1.15%, half of the 0.2 dB budget), as a share of the input charge.
+
+References
 ----------
 
+vret, the reference of every return and reset switch, first came from a follower with a 1 uA
+tail. Each phase start kicked it by -120 and +90 mV, and its two phase ends were 1.3 mV apart
+in the integ2 bench at slow, 3.7 mV in the whole filter, which cost 0.23 dB of DC gain. The
+follower now runs at 4 uA and its phase ends agree within 0.1 mV (row ``vcmi_settled``).
+
+vcmi now comes from a divider of ten 120 kOhm units, 0.3 vdd, so it sits at 0.324, 0.360 and
+0.396 V at slow, tt and fast, where the old nmos diode gave 0.394 to 0.263 V. While the output
+stage still returned its charge into vcmi, the divider was kicked by +/-90 mV and a slow-corner
+step estimate read +0.43 dB. With every return on vret it holds within 0.01 mV.
+
+Comparator decisions and the integration method
+-----------------------------------------------
+
+In the first fast trim run the latch decided low at the strobes of periods 32 to 34 with preamp
+outputs of -497, -317 and +105 mV, and the preamp and latch alone at fast, under trapezoidal
+integration at reltol 1e-3, read high for every -20 mV input. The comparator bench (bias,
+preamp, latch and real phases, inputs of +/-1 mV to +/-60 mV with and without the SAR kick)
+gave these counts of decisions against a clear input:
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Periods a run
-     - Runs
-     - CPU minutes (7 s a period with trap, 8.5 s with gear)
-   * - trim (30 samples at -40 and 105 C, and tt, slow, fast)
-     - 74
-     - 63
-     - 544
-   * - step (tt at 1.08 V, three corners, rising step at slow)
-     - 345
-     - 5
-     - 244
-   * - stopband
-     - 246
-     - 3
-     - 105
-   * - loop, startup, tgate, ota, ctrl, logic, flow, planted logic fault
-     -
-     - 19
-     - 8
+   * - Integration
+     - tt
+     - slow
+     - fast
+   * - gear, reltol 1e-3
+     - 0
+     - 0
+     - 5 (8 on the repaired circuit)
+   * - trap, reltol 1e-3, trtol 7
+     - 0
+     - 0, or a stop
+     - 14 (12 on the repaired circuit)
+   * - trap, xmu 0.2, reltol 1e-3
+     - 6
+     - 0
+     - 18
+   * - trap or gear, reltol 3e-4
+     - 0
+     - 0
+     - 0
+   * - trap, reltol 1e-3, trtol 3
+     - 0
+     - 0
+     - 0
 
-About 900 CPU minutes, so CI takes close to two hours on 8 cores, against the 30 minutes aimed
-at. The locked trimmed-offset row alone takes two thirds, because it runs all 30 samples at
-both temperatures through a whole calibration, where the specification checks the three
-samples with the largest pre-trim offset. No bench was cut below the periods that its figure
-needs.
+At reltol 1e-3 the error allowed on the comparator's floating nodes is near a millivolt, and a
+tighter truncation tolerance keeps the step size small enough around each strobe. Reltol 3e-4
+costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in
+which the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the
+co-simulated logic is present). The trim, step and tone benches count their own decisions
+against a clear input, so a run in which the comparator misreads fails a row.
 
-Transient stopped by the comparator
------------------------------------
+Preamplifier gates floating while disabled
+------------------------------------------
 
-At 1.2 V the whole-filter transient stopped at the first latch strobe ("timestep too small",
-12.4 us into the stopband run at tt). The StrongARM's inner nodes and the set-reset gates had
-no capacitance of their own, so the regeneration had no time constant that the step control
-could follow. The latch now carries its estimated wire load on every inner node (1 fF each),
-which let the same run pass the strobe.
+With the auto-zero moved to ph1 the comparator bench found no operating point at slow: while the
+preamp was disabled its auto-zeroed gates floated. The auto-zero switches now stay closed while
+the preamp is off.
 
-A later run at tt stopped again 33 periods in, with gear integration and no node named, and
-the same deck with ``rshunt`` stopped at the same instant. With trapezoidal integration it ran
-through and took a third less time, so the trim deck uses ``method=trap``. The other decks keep
-gear, for the reasons in the section on stopped runs below.
+Output stage: tunnelling, swap order and swap step
+--------------------------------------------------
 
-Output-stage flicker noise
---------------------------
+At fast (ff, 1.32 V, 105 C) the output-stage bench read offsets of -27.0 and -24.4 mV on Cfa and
+Cfb, vout drifted 3.7 mV/us while held, and the comparator and the SAR load read 9.8 mV apart. A
+DC probe of every device kind on the s3 island found gate tunnelling in the on 1u/1u nmos
+switches (the kit's PSP model has tox 2.24 nm): 0.64 nA from each side of one switch, 3.3 nA on
+the island in ph2, 2.75 mV/us on 1.2 pF. Every switch on s3 is now a 1u/0.13u nmos alone
+(62 pA), and the offsets read +0.85 and +0.80 mV at fast.
 
-The noise estimate (``signoff sim signoff/scalp.toml noise``, schematic) gives 107 uV rms from
-10 Hz to 2 kHz at tt, 92.8 uV at slow and 123 uV at fast, against the 100 uV stretch limit. The
-kT/C part is 36 uV at tt and the OTAs give 101 uV, of which OTA3 alone gives 86 uV. The P2D
-subtraction cancels the 1/f noise of OTA1 and OTA2 as far as two samples half a period apart
-agree, but OTA3 resets its transfer node to vcmi rather than sampling its own summing node, so
-its 1/f noise reaches vout whole and the start-up trim removes only the static part. The plan's
-budget of 80 uV left it out. Correlated double sampling in the output stage, or a larger OTA3
-input pair, is the fix that remains, and the row stays pending until then.
+Cfa's connect switches were driven by ``cfbon_b`` and Cfb's by ``cfbon``, one inverter later, so
+the swap broke before making in one direction and made before breaking in the other, and the two
+offsets differed by 2.13 mV at tt. Two cross-coupled nor2 gates now give both capacitors the
+same break-before-make, and the difference is 0.04 mV (row ``output_cf_offset_difference``).
+
+Inserting a cleared Cf while vout holds the previous output stepped s3 by 0.74 (vout - vcm), to
+0.075 V at tt for a -0.3 V output. A 1.6 pF capacitor from s3 to vss shares that step (0.37) and
+halves the dip at the SAR kick, and s3 stays at 0.151 V or more (row
+``output_summing_node_min``). It lowers OTA3's loop bandwidth from 0.76 to 0.39 MHz and raises
+its noise gain by an estimated 1.7 times.
+
+The transfer switch first opened exactly at the strobe, and its channel charge moved vout by
+2.6 mV between what the comparator saw and what the SAR load held. It is an nmos with a
+half-width dummy on s3, and the two now read within 0.5 to 1 mV, most of which is the bench's
+own SAR-load gate. The tunnelling and this charge were also behind the first fast trim run's
++3.93 mV trimmed offset, where the comparator and the SAR load read 3 to 5 mV apart.
+
+Stops at coinciding source edges
+--------------------------------
+
+After the source edges were sharpened, trim runs at slow stopped with "timestep too small" at
+87.55 us and the comparator bench at 12.55 us, both exactly where ph2 and ph2e began their ramps
+together ("trouble with node ph1"). Two sources breaking at the same instant leave the step
+control a step of a few units of rounding. The early phases and clk now start 0.5 ns ahead of
+their partners, and the same deck runs through. The source edges went back from 0.2 ns to 1 ns
+while the stops were traced and were not tried again.
+
+Stops at the latch strobe at the slow corner
+--------------------------------------------
+
+The trim and step runs at slow then stopped at 174.91 us, where ph2e falls and the latch
+regenerates ("cause unrecorded"). The latch's inner nodes carried 1 fF each. With 4 fF, a wire
+estimate for the routing between the cross-coupled pairs, the same deck runs through; so did
+copies with gmin 1e-11, rshunt 1e11 or xtrtol 2, which shows how close to the edge of the step
+control these runs sit.
+
+Operating point at the slow corner
+----------------------------------
+
+At slow and -40 C the mismatch samples found no operating point (gmin and source stepping
+failed, "trouble with node clk"), and the fallback transient operating point stopped or left the
+latch metastable. ``rshunt=1e12`` lets dynamic gmin stepping complete. It adds 1 pA a volt at
+every node, 0.011 fC in one phase on a plate at 1.32 V (``rshunt --corner fast``), and the
+project row ``solver_leakage`` holds it under 0.1 fC.
+
+Drawn integ1 core
+-----------------
+
+The core (``make -C layout``, ``signoff run signoff/integ1.toml``) passes KLayout DRC and matches
+its schematic in LVS (102 devices, 26 ports), with 918 fF of extracted wiring on 53,332 um2. Its
+drift bench, built from kit gates and inline bias devices because every cell of a bench of kind
+analog must be drawn, reads 0.59 to 1.35% of the input charge a period on the extracted netlist
+at tt, slow and fast, against the 0.25% that the schematic meets with room (0.03 to 0.12% in the
+same bench without the estimated loads). Removing groups of extracted capacitors from a copy of
+the tt netlist located it: with all 511 wiring capacitors removed the drift is 0.015%, with the
+109 on dpt, dnt, cpr and cnr removed 0.19%. The largest terms are the coupling of s1 to e1 and
+e2 (2.3 fF each, which nearly cancel), the unequal plate lines of G and the two C (2.5 to
+3.3 fF), and the idle top plates, which float about 80 mV above vcmi, seen through 5 to 7 fF.
+That estimate explains 0.23 of the 0.61 mV a period, and the rest is not analysed. The core
+needs screened summing-side tracks and equal G and C wiring, and until it has them the
+whole-filter benches simulate the integ1 schematic.
+
+s1 first ran beside v1 on the full-width Metal4 track (14.3 fF), which alone predicted 3.2 mV of
+the 3.54 mV a period of full-scale drift. The track order now gives s1 and the top-plate tracks
+quiet neighbours (vcmi, vret, the bias lines), and s1 to v1 fell to 5.1 fF.
+
+Other layout failures: the kit's pmos PCell lists each Metal1 strip and gate twice, so strips
+that overlap in x are now read as one; LVS refused a schematic holding the estimated plain
+capacitors, so it compares against a device-only netlist that ``layout/devices.py`` writes from
+the ip/ files; and the own rule scripts, as command benches of kind analog, check that the GDS
+labels every port of the netlist they are run for.
+
+@@CPU@@
 
 Output read on the SAR gate's own edge
 --------------------------------------
@@ -154,93 +247,14 @@ slope over the phase. Under trapezoidal integration the gate outputs ring by a f
 at every step, and the count at tt rose from 1e-10 to 0.51, over the 0.5 bound. The ctrl deck
 holds no analog signal, so it keeps gear integration with a ``.option`` line of its own.
 
-Operating point and stops in the mismatch runs
-----------------------------------------------
+Output-stage flicker noise
+--------------------------
 
-The whole-filter decks stop with "timestep too small" on some corners and mismatch samples, and
-no setting tried here ran every case. A first CI run on a clean clone (trapezoidal integration
-for every deck) stopped trim sample 1 at the slow corner and -40 C in its operating point
-("trouble with node clk" after gmin and source stepping) and sample 2 275.5 us in, 0.4 us
-after ph1 rose in a decision period, while the preamplifier recovers from the saturation that
-the SAR kick on vout drives it into. The same instant had stopped a gear run of the trim deck
-at tt. Copies of the sample 2 deck were run to 282 us with one change each:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Result
-   * - ``rshunt=1e12`` (tt deck)
-     - stops at the same instant
-   * - ``chgtol=1e-15``
-     - stops at 25.8 us
-   * - 1 us supply ramp, zero start, 10 fF on both preamplifier stage outputs, trap
-     - stops at 275.35 us
-   * - the same with gear
-     - runs through
-   * - the same, cross-coupled loads at half the diode width, trap
-     - stops at 275.47 us
-   * - the same with gear
-     - stops at 0.33 us, during the supply ramp
-
-A second CI run started every deck from zero (``uic``) with the supplies ramped, and a third
-without the ramp. Both stopped most runs in their first microsecond, while the bias starts
-(ph1 or ph2 named), and the third stopped the step run at tt and 1.08 V that had run through
-before. Each deck was then run again with the operating-point start and each method:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck and corner
-     - gear
-     - trap
-   * - step, tt, 1.08 V, both signs
-     - through (345 periods)
-     - stops at 617 us (rising step)
-   * - step, slow
-     - stops at 283.7 us
-     - stops at 704 us
-   * - stopband, tt
-     - through
-     - stops at 275.5 us
-   * - trim, tt
-     - stops at 275.5 us
-     - through
-   * - trim, slow, nominal
-     -
-     - through
-
-The configuration takes gear, and the trim deck sets trap for itself. The result depends on
-where the time steps fall more than on the circuit, and several stops sit 0.4 us into ph1 of
-the period after the sign decision, where the preamplifier recovers from the saturation that
-the SAR kick and the 16 mV trial step drive it into. Keeping the preamplifier out of saturation
-at the SAR kick, by connecting its input plate only after the kick has settled, is the circuit
-change that remains to be tried, and the rows that lose runs stay pending.
-
-DC gain above one
------------------
-
-The step run at tt and 1.08 V (``signoff sim signoff/scalp.toml step --corner tt --at
-vdd=1.08``, gear integration) gives a DC gain of +0.66 dB, against +/-0.5 dB, for the falling
-input step and +1.01 dB for the rising one, while the shape of the response matches the ideal
-H(z) and the fitted -3 dB frequency is 1.967 kHz. The A copies hold v1 of each half, and across
-the 0.25 V step the positive half's v1 moved by +264 mV and the negative half's by -267 mV, so
-V1p - V1n changed by 2.12 times the input where (F/A)(G/C) sets 2. The output stage adds 1.4%
-more (0.269 V at vout for 0.531/2 V). Most of the error therefore arises ahead of v1, in the G
-and C charge balance of the first integrator or in the F and A balance of the second, and the
-larger figure on the falling output points to a voltage-dependent charge. The cause is not found
-yet and the rows stay pending.
-
-Trimmed offset at the fast corner
----------------------------------
-
-The nominal trim run at the fast corner (``signoff sim signoff/scalp.toml trim --corner fast
---samples 0``) reads a pre-trim offset of -26.4 mV, close to the end of the +/-30 mV range, and
-a trimmed offset of +3.93 mV (Cfb, +3.82 mV on Cfa). The specification holds the trimmed offset
-at the slow corner only, where the nominal run reads +0.26 mV, but the fast figure shows a
-limit of the scheme. In period 32 the SAR load read +2.94 mV while the comparator decided low,
-so the comparator, which looks at vout before the load's gate opens, and the load, which holds
-vout after its gate has injected its charge, differ by 3 to 5 mV at 1.32 V and 105 C (the load
-read +5.49 mV when the last decision went high). The trim
-cannot see the charge of the ADC's own sampling gate. A comparator input taken from a replica
-of that gate, or a trim target offset by its injection, is the fix that remains.
+The noise estimate (``signoff sim signoff/scalp.toml noise``, schematic) gives 107 uV rms from
+10 Hz to 2 kHz at tt, 92.8 uV at slow and 123 uV at fast, against the 100 uV stretch limit. The
+kT/C part is 36 uV at tt and the OTAs give 101 uV, of which OTA3 alone gives 86 uV. The P2D
+subtraction cancels the 1/f noise of OTA1 and OTA2 as far as two samples half a period apart
+agree, but OTA3 resets its transfer node to vcmi rather than sampling its own summing node, so
+its 1/f noise reaches vout whole and the start-up trim removes only the static part. The plan's
+budget of 80 uV left it out. Correlated double sampling in the output stage, or a larger OTA3
+input pair, is the fix that remains, and the row stays pending until then.

@@ -1,5 +1,7 @@
 """Reading a GDS for the own rule scripts: a file that can't be read, or holds no such cell, stops the run."""
 
+import argparse
+import os
 import re
 import sys
 
@@ -41,3 +43,23 @@ def same_ports(layout, cell, netlist):
         labels |= {shape.text.string.lower() for shape in cell.shapes(index).each() if shape.is_text()}
     if ports - labels:
         sys.exit(f"the GDS labels none of {' '.join(sorted(ports - labels))}, ports of {cell.name} in {netlist}")
+
+
+def command(violations, describe, figure):
+    """Command line of a rule script: read the GDS, check its ports, print each violation and the count."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--top")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="a netlist whose .subckt of the top cell names the ports that the GDS must label")
+    args = parser.parse_args()
+    layout, cell = top_cell(args.gds, args.top)
+    if args.netlist:
+        same_ports(layout, cell, args.netlist)
+    try:
+        found = violations(layout, cell)
+    except ValueError as error:
+        sys.exit(f"{args.gds}: {error}")
+    for item in found:
+        print(describe(layout, item))
+    print(f"{figure} = {len(found)}")

@@ -4,13 +4,7 @@ N+ is Activ that neither pSD nor NWell covers. A substrate tie is contacted Acti
 outside every NWell. Prints the uncovered N+ areas as lu_b_violations.
 """
 
-import argparse
-import os
-import sys
-
-import klayout.db as db
-
-from gdsread import region, same_ports, top_cell
+from gdsread import command, region
 
 REACH_UM = 20.0
 
@@ -26,26 +20,11 @@ def violations(layout, cell):
     return list((n_plus - covered).each())
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--top")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="a netlist whose .subckt of the top cell names the ports that the GDS must label")
-    args = parser.parse_args()
-    layout, cell = top_cell(args.gds, args.top)
-    if args.netlist:
-        same_ports(layout, cell, args.netlist)
-    try:
-        found = violations(layout, cell)
-    except ValueError as error:
-        sys.exit(f"{args.gds}: {error}")
-    for polygon in found:
-        box = polygon.bbox().to_dtype(layout.dbu)
-        print(f"LU.b: N+ at ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}) "
-              f"lies over {REACH_UM:g} um from a substrate tie")
-    print(f"lu_b_violations = {len(found)}")
+def describe(layout, polygon):
+    box = polygon.bbox().to_dtype(layout.dbu)
+    return (f"LU.b: N+ at ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}) "
+            f"lies over {REACH_UM:g} um from a substrate tie")
 
 
 if __name__ == "__main__":
-    main()
+    command(violations, describe, "lu_b_violations")

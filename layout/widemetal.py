@@ -5,14 +5,11 @@ Two edges facing each other closer than the space, over a run of at least the ru
 rule where one of them lies on a wide part. Prints the count as wide_space_violations.
 """
 
-import argparse
-import os
 import math
-import sys
 
 import klayout.db as db
 
-from gdsread import region, same_ports, top_cell
+from gdsread import command, region
 
 # layer, GDS number, wider than (um), run above (um), space at least (um)
 RULES = [
@@ -50,25 +47,11 @@ def violations(layout, cell):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--top")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="a netlist whose .subckt of the top cell names the ports that the GDS must label")
-    args = parser.parse_args()
-    layout, cell = top_cell(args.gds, args.top)
-    if args.netlist:
-        same_ports(layout, cell, args.netlist)
-    try:
-        found = violations(layout, cell)
-    except ValueError as error:
-        sys.exit(f"{args.gds}: {error}")
-    for name, box, space in found:
-        print(f"{name}: under {space:g} um beside a wide line at ({box.left:.2f}, {box.bottom:.2f}) "
-              f"to ({box.right:.2f}, {box.top:.2f})")
-    print(f"wide_space_violations = {len(found)}")
+def describe(layout, item):
+    name, box, space = item
+    return (f"{name}: under {space:g} um beside a wide line at ({box.left:.2f}, {box.bottom:.2f}) "
+            f"to ({box.right:.2f}, {box.top:.2f})")
 
 
 if __name__ == "__main__":
-    main()
+    command(violations, describe, "wide_space_violations")

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 STEP_RUN := build/signoff/scalp.sim.step/spec/step/tt_vdd_1.08
 
-.PHONY: all rtl layout step test unit signoff gmid cpu crossings lock clean
+.PHONY: all rtl layout step test unit signoff gmid cpu crossings falling lock clean
 
 all: step
 
@@ -36,6 +36,10 @@ gmid:
 # cost of a whole-filter period at tt, a benchmark outside CI
 cpu: rtl
 	$(SIGNOFF) sim crossings/scalp.toml cpu --corner tt --out build/cpu
+
+# rising input step at the slow corner, held to the same f3db and dc gain limits, outside CI
+falling: rtl
+	$(SIGNOFF) sim crossings/scalp.toml step --corner slow --at step_sign=1 --out build/falling
 
 # each block's shortest bench at the corners between the sign-off corners, outside CI
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs

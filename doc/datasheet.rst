@@ -6,9 +6,9 @@ ADC. It samples at 120 kHz, has its -3 dB frequency at 2 kHz and an inverting DC
 trims its own output offset at start-up. It is built in IHP SG13G2 on sg13_lv devices and
 cap_cmim for 1.08 to 1.32 V and -40 to 105 C.
 
-Every figure below comes from the transistor schematic with estimated wire and plate loads. No
-block is drawn yet, so nothing here is from an extracted layout. Each table names the command
-that produced it.
+Every figure below comes from the transistor schematic with estimated wire and plate loads,
+unless it is marked as extracted. The integ1 core is drawn, but the whole-filter runs still
+simulate its schematic (see Layout). Each table names the command that produced it.
 
 Operation
 ---------
@@ -20,11 +20,21 @@ holds it on vout through the next ph1. The feedback capacitors alternate every p
 one is cleared while the other holds. An 8 pF hold capacitor on vout absorbs the charge of the
 ADC's sampling capacitor.
 
-After rst_n rises the input is tied to vcm. The logic waits until period 30, counted from the
-rising edge of rst_n, and then takes one comparator decision a period on vout, sign first, in
-periods 30 to 34. A half step is added in every ph2 after the last decision, so the result ends
-within half a step of zero. cal_done rises in period 35, the input returns to vin and the
-comparator is switched off.
+Every capacitor is released summing side first, on the early phase (ph1e, ph2e), and signal side
+on the main phase, so the signal-dependent charge of the later switch lands on a plate whose
+other side already floats. Between phases each integrator output is parked at vcm. The OTA
+inputs take their reference, vcmi (0.3 vdd), from a resistor divider, and every return and reset
+switch at that level takes vret, a follower of vcmi, so returned charge does not move the OTA
+inputs.
+
+After rst_n rises the input is tied to vcm. The comparator auto-zeroes in ph1 with its input on
+vcm, amplifies vout in ph2 while the output stage drives it and no SAR load is connected, and is
+strobed when ph2e falls. The logic registers each decision on clk rising and sets the next trial
+code on clk falling, so the trial's charge enters in the following ph2. Decisions are taken one
+a period, sign first, in periods 30 to 34 counted from the rising edge of rst_n. The half step and
+the last bit are set on clk falling of period 35, when cal_done rises, the input returns to vin
+and the comparator is switched off. The output is valid through ph1 and carries one period of
+latency beyond H(z).
 
 .. list-table:: Capacitors (units of 200 fF)
    :header-rows: 1
@@ -50,6 +60,9 @@ comparator is switched off.
    * - Cs, Cfa, Cfb
      - 600 fF, 1.2 pF, 1.2 pF
      - 3, 6, 6
+   * - Cx, s3 to vss
+     - 1.6 pF
+     - 8
    * - hold on vout
      - 8 pF
      - 40
@@ -60,9 +73,10 @@ comparator is switched off.
 Performance
 -----------
 
-The runs are ``signoff sim signoff/scalp.toml BENCH --corner C`` with the committed
-configuration, nominal devices for the trim bench. "stopped" marks a run that ngspice ended with
-"timestep too small". The rows that miss or are not measured are listed in ``signoff/pending``.
+The figures come from one CI run of ``signoff run signoff/scalp.toml`` on the schematic, with
+trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
+fast: ff, 1.32 V, 105 C). The rows that miss or are not measured are listed in
+``signoff/pending``.
 
 .. list-table:: Results at each corner (schematic)
    :header-rows: 1
@@ -75,39 +89,51 @@ configuration, nominal devices for the trim bench. "stopped" marks a run that ng
      - Bench
    * - -3 dB frequency at 1.08 V, typical
      - 1.8 to 2.2 kHz
-     - 1.967
-     - 
-     - 
+     - 2.002
+     -
+     -
      - step
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
-     - 1.967 (1.08 V)
-     - stopped
-     - 1.931
+     - 2.002
+     - 2.005
+     - 2.002
      - step
    * - DC gain
      - +/-0.5 dB
-     - +0.66 (1.08 V)
-     - stopped
-     - +1.17
+     - -0.08
+     - -0.11
+     - -0.12
      - step
    * - attenuation at 20 kHz
      - 36 dB min
-     - 38.2
-     - 38.4
-     - 38.2
+     - 38.9
+     - 39.1
+     - 38.9
      - stopband
-   * - offset after trim, nominal
+   * - offset after trim, nominal devices
      - +/-3 mV
-     - 0.07
-     - 0.26
-     - +3.93
+     - -0.80
+     - -1.07
+     - -0.56
+     - trim
+   * - offset after trim, 30 samples at -40 C
+     - +/-3 mV
+     -
+     - -3.13 to -0.73
+     -
+     - trim
+   * - offset after trim, 30 samples at 105 C
+     - +/-3 mV
+     -
+     - -2.44 to -0.10
+     -
      - trim
    * - offset before trim, nominal
-     - (printed)
-     - -3.28
-     - -0.73
-     - -26.4
+     - printed
+     - +2.66
+     - -2.18
+     - +8.24
      - trim
    * - calibration cycles
      - 40 max
@@ -117,51 +143,51 @@ configuration, nominal devices for the trim bench. "stopped" marks a run that ng
      - trim
    * - supply current, calibration idle
      - 50 uA max
-     - 29.0
-     - 26.6
-     - 32.7
+     - 31.6
+     - 28.8
+     - 35.9
      - trim
    * - phase margin, OTA1
      - 60 deg min
-     - 77.4
-     - 79.0
-     - 77.0
+     - 78.9
+     - 83.5
+     - 77.7
      - loop
    * - phase margin, OTA2
      - 60 deg min
-     - 80.2
-     - 83.2
-     - 79.3
+     - 80.9
+     - 83.3
+     - 80.1
      - loop
    * - phase margin, OTA3 (worse loop)
      - 60 deg min
-     - 87.3
-     - 86.5
-     - 87.0
+     - 86.0
+     - 85.3
+     - 85.8
      - loop
    * - bias settled after supply ramp
      - 20 us max
-     - 3.4
-     - 4.0
-     - 3.0
+     - 3.6
+     - 4.8
+     - 2.7
      - startup
    * - in-band noise, estimate (stretch)
      - 100 uV max
-     - 107
-     - 92.8
-     - 123
+     - 65.8
+     - 56.8
+     - 75.5
      - noise
    * - logic failures, unknown outputs, codes
      - 0, 0, 32
      - 0, 0, 32
-     - 
-     - 
+     -
+     -
      - logic
-   * - flow violations, worst slack
+   * - flow violations, worst hold slack
      - 0, 0 ns
-     - 0, hold 0.089 ns
-     - 
-     - 
+     - 0, 0.099 ns (fast)
+     -
+     -
      - flow
 
 Step response
@@ -169,8 +195,19 @@ Step response
 
 .. image:: step.png
 
-Step response at tt and 1.08 V on the schematic (``signoff sim signoff/scalp.toml step --corner
-tt --at vdd=1.08``, gear integration). The upper plot is vout as the SAR load holds it, against
-the ideal H(z) driven by the same input. The lower plot is the magnitude of the second-order
-fit, whose -3 dB frequency is 1.967 kHz. The DC gain of the fit is +0.66 dB, which misses the
-+/-0.5 dB limit (see the design notes).
+Step response at tt and 1.08 V on the schematic (step bench of the CI run, the same as
+``signoff sim signoff/scalp.toml step --corner tt --at vdd=1.08``). The upper plot is vout as the
+SAR load holds it, against the ideal H(z) driven by the same input; the dip near period 31 is the
+first trial code of the calibration. The lower plot is the magnitude of the second-order fit,
+whose -3 dB frequency is 2.002 kHz, with a DC gain of -0.10 dB.
+
+Layout
+------
+
+.. image:: integ1_layout.png
+
+The integ1 core (OTA1 with its input pair split m1 m2 m2 m1, the switch bank, and the D, G and C
+units in one common-centroid array with a dummy ring) is drawn by ``layout/integ1.py``. It passes
+KLayout DRC, LVS (102 devices, 26 ports) and the own LU.b and wide-metal scripts with no
+violation, on 53,332 um2. Its extracted drift is 0.59 to 1.35% of the input charge a period
+against the 0.25% row, so the whole-filter figures above are from its schematic.

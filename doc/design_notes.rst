@@ -225,7 +225,77 @@ capacitors, so it compares against a device-only netlist that ``layout/devices.p
 the ip/ files; and the own rule scripts, as command benches of kind analog, check that the GDS
 labels every port of the netlist they are run for.
 
-@@CPU@@
+Trimmed offset biased low at the slow corner
+--------------------------------------------
+
+In the 30-sample run at slow and -40 C (CI run of ``signoff run signoff/scalp.toml``) every
+sample trimmed low, -3.13 to -0.73 mV at -40 C and -2.44 to -0.10 mV at 105 C, so the worst samples miss the +/-3 mV limit. The waveform of
+sample 6 shows why. At the strobe of period 30 the comparator saw vout at -0.17 mV, while the SAR
+load held -2.12 mV for the same period: the load's own kit transmission gate, as it opens at the
+end of ph1, leaves about -2 mV of its channel charge on the 2 pF load, which the comparator,
+reading vout in ph2, cannot see. The search then ends within half a step of the comparator's
+zero, so the held output lands between about -3 and -0.5 mV. A comparator reference taken from
+a replica of the load's gate, or a trim target offset by its injection, is the fix that remains,
+and the row stays in ``signoff/pending``. This is the first attempt on the repaired circuit.
+
+Stops in the mismatch runs
+--------------------------
+
+Three of the 60 mismatch trim runs still stopped with "timestep too small", each exactly where
+ph2e falls and the latch regenerates (sample 3 at -40 C at 124.91 us). The 4 fF latch loads
+moved the nominal slow run past its stop but did not remove the kind of event, and the rows that
+lose those samples stand in ``signoff/pending``.
+
+Cost of a whole-filter period
+-----------------------------
+
+The benchmark deck (``make cpu``, 40 periods at tt with the input at vcm, calibration included)
+reads ngspice's own statistics. The iteration count is repeatable; the seconds depend on how many
+other simulations shared the 8 cores (3 to 10 during these runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and integration
+     - CPU s a period
+     - Time points a period
+     - Iterations a period
+   * - first circuit, gear, reltol 1e-3
+     - 6.54
+     - 487
+     - 1833
+   * - first circuit, trap, reltol 1e-3, trtol 7
+     - 6.15
+     - 375
+     - 1483
+   * - repaired circuit, gear, reltol 1e-3
+     - 10.9
+     - 450
+     - 3106
+   * - repaired circuit, trap, reltol 1e-3, trtol 7
+     - 4.69
+     - 332
+     - 1316
+   * - repaired circuit, trap, reltol 3e-4
+     - 11.8
+     - 505
+     - 3240
+   * - repaired circuit, trap, reltol 1e-3, trtol 3 (committed)
+     - 6.41
+     - 418
+     - 2004
+
+The repaired top level has 518 MOS devices against 615 before (same count over its
+subcircuits), 180 of them in the phase generator against 258. The target of 4 CPU seconds a
+period is not met under the integration that the comparator bench proves. The attempts were: a
+phase generator cut to the 24 functions it must give and nmos-only switches at the summing-node
+level; 0.2 ns source edges, 13% fewer iterations under trap on the first circuit, taken back
+while the stops above were traced; clk edges on the SAR reset's instants; and trap at trtol 7,
+which reaches 4.7 s but misreads the comparator at fast and stops at slow.
+
+The whole CI run on a clean clone took 99 minutes (``.ci/run`` on a clean clone, with the rising-step run at slow stopped part way and since moved out of CI) on 8 cores, against the 60 minutes aimed at.
+Of its about 6,850 whole-filter periods, the 60 mismatch trim runs take 4,440, because the locked
+trimmed-offset row holds all 30 samples at both temperatures.
 
 Output read on the SAR gate's own edge
 --------------------------------------
@@ -249,6 +319,12 @@ holds no analog signal, so it keeps gear integration with a ``.option`` line of 
 
 Output-stage flicker noise
 --------------------------
+
+The section below describes the first circuit. The noise deck (``bench/noise.spice``) now reads
+65.8, 56.8 and 75.5 uV at tt, slow and fast in the CI run, under the 100 uV stretch limit, but it
+does not yet carry the 1.6 pF capacitor on s3, which raises OTA3's noise gain by an estimated 1.7
+times, so the figure is optimistic.
+
 
 The noise estimate (``signoff sim signoff/scalp.toml noise``, schematic) gives 107 uV rms from
 10 Hz to 2 kHz at tt, 92.8 uV at slow and 123 uV at fast, against the 100 uV stretch limit. The

@@ -10,7 +10,8 @@ half in ph1 and once as its negative half in ph2 through the same single-ended O
 its own capacitors, and the output stage subtracts the halves, so the OTA offsets cancel. At
 start-up the input is tied to vcm and a five-step successive-approximation search sets a
 cap_cmim trim DAC on the output stage's summing node, in 2 mV steps with a half step added after
-the last decision.
+the last decision. The comparator reads vout in ph2, away from the SAR load's kick, and is
+strobed when ph2e falls.
 
 ```
             vcm   ibias                                     2 pF SAR load
@@ -25,46 +26,40 @@ the last decision.
 
 ## Results
 
-All figures are from the schematic. Each comes from `signoff sim signoff/scalp.toml BENCH
---corner C`, one bench at one corner, with the configuration as committed. "stopped" means that
-ngspice ended the run with "timestep too small". The trim runs use nominal devices
-(`--samples 0`). In the 30-sample mismatch run at the slow corner and -40 C, 17 of the first 25
-samples stopped and the 8 that ran trimmed to -0.27 to +1.59 mV, so the trimmed offset over
-mismatch is not measured on every sample yet. The step run at tt and 1.2 V stopped at 275.5 us.
+Every figure below is from the transistor schematic with estimated wire and plate loads, from
+one CI run of `signoff run signoff/scalp.toml` on a clean clone (trapezoidal integration,
+truncation tolerance 3). The integ1 core is drawn and passes DRC and LVS, but the whole-filter
+benches still simulate its schematic because the extracted core misses its drift row (see
+`signoff/pending`). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
+tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 1.967 | | | step |
-| -3 dB frequency | 1.8 to 2.2 kHz | 1.967 (1.08 V) | stopped | 1.931 |  step |
-| DC gain | +/-0.5 dB | **+0.66** (1.08 V) | stopped | **+1.17** | step |
-| attenuation at 20 kHz | 36 dB min | 38.2 | 38.4 | 38.2 | stopband |
-| offset after trim, nominal | +/-3 mV | 0.07 | 0.26 | **+3.93** | trim |
-| offset before trim, nominal | (printed) | -3.28 | -0.73 | -26.4 | trim |
+| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.002 | | | step |
+| -3 dB frequency | 1.8 to 2.2 kHz | 2.002 | 2.005 | 2.002 | step |
+| DC gain | +/-0.5 dB | -0.08 | -0.11 | -0.12 | step |
+| attenuation at 20 kHz | 36 dB min | 38.9 | 39.1 | 38.9 | stopband |
+| offset after trim, nominal devices | +/-3 mV | -0.80 | -1.07 | -0.56 | trim |
+| offset after trim, 30 samples at -40 C | +/-3 mV | | **-3.13** to -0.73 | | trim |
+| offset after trim, 30 samples at 105 C | +/-3 mV | | -2.44 to -0.10 | | trim |
+| offset before trim, nominal | printed | +2.66 | -2.18 | +8.24 | trim |
 | calibration cycles | 40 max | 36 | 36 | 36 | trim |
-| supply current, calibration idle | 50 uA max | 29.0 | 26.6 | 32.7 | trim |
-| phase margin, OTA1 | 60 deg min | 77.4 | 79.0 | 77.0 | loop |
-| phase margin, OTA2 | 60 deg min | 80.2 | 83.2 | 79.3 | loop |
-| phase margin, OTA3 (worse loop) | 60 deg min | 87.3 | 86.5 | 87.0 | loop |
-| bias settled after supply ramp | 20 us max | 3.4 | 4.0 | 3.0 | startup |
-| in-band noise, estimate (stretch) | 100 uV max | **107** | 92.8 | **123** | noise |
+| supply current, calibration idle | 50 uA max | 31.6 | 28.8 | 35.9 | trim |
+| phase margin, OTA1 | 60 deg min | 78.9 | 83.5 | 77.7 | loop |
+| phase margin, OTA2 | 60 deg min | 80.9 | 83.3 | 80.1 | loop |
+| phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.3 | 85.8 | loop |
+| bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
+| in-band noise, estimate (stretch) | 100 uV max | 65.8 | 56.8 | 75.5 | noise |
 | logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
-| flow violations, worst slack | 0, 0 ns | 0, hold 0.089 ns | | | flow |
+| flow violations, worst hold slack | 0, 0 ns | 0, 0.099 ns (fast) | | | flow |
 
-The -3 dB frequency and DC gain at tt come from a run with gear integration, as now committed.
-The trimmed-offset limit applies at the slow corner; the fast figure (+3.93 mV) is over it and
-is explained in the design notes. The lowest summing-node voltage of the output stage is held at
-0.1 V by a project row and reads 0.149 V and **0.056 V** (step, tt and fast), 0.143, 0.175 and **0.056 V** (stopband, tt,
-slow and fast) and **0.076 V** with a rising input step at tt.
-The noise figure is an estimate from kT/C and `.noise`, as ngspice has no periodic noise
-analysis. Figures in bold are over their limit. Every row that misses or is not measured stands in
-`signoff/pending`, with the parts that are not built yet (the model, the layout and the planted
-circuit faults).
-
-
-Every figure comes from the schematic (no block is drawn yet) with estimated wire and plate
-loads, and names the run that made it. `signoff sim signoff/scalp.toml BENCH --corner C` runs
-one bench at one corner. Rows that are not met or not built yet are listed in
-`signoff/pending` with their reasons.
+Three of the 60 mismatch trim runs stopped in ngspice with "timestep too small" at a latch
+strobe, so the trimmed-offset row is measured on 57 samples. The trimmed offsets sit low because
+the SAR load's own gate leaves about -2 mV on the load that the comparator cannot see; two
+samples at -40 C miss the limit. The project's own rows (summing nodes, integrator drift,
+comparator decisions, output stage, switches) are in `signoff/scalp.toml`; two output-stage rows
+miss at fast. Figures in bold are over their limit. The rising-step run at slow is outside CI
+(`make falling`). Every row that misses or is not built stands in `signoff/pending`.
 
 ## Ports
 
@@ -75,7 +70,7 @@ one bench at one corner. Rows that are not met or not built yet are listed in
 | ibias | current in | 1 uA bias reference |
 | clk | digital in | 120 kHz, rises in the gap before ph1 and falls in the gap before ph2 |
 | ph1, ph2 | digital in | non-overlapping phases, positive and negative half |
-| ph1e, ph2e | digital in | early phases for bottom-plate sampling, falling 40 ns ahead |
+| ph1e, ph2e | digital in | early phases for bottom-plate sampling, falling 40 ns ahead of ph1, ph2 |
 | rst_n | digital in | active low, restarts calibration |
 | vout | analog out | filtered output, valid through ph1 |
 | cal_done | digital out | high once the trim is set |
@@ -87,23 +82,28 @@ one bench at one corner. Rows that are not met or not built yet are listed in
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block |
+| layout/ | integ1 core drawn with gdstk and the kit's PCells, own LU.b and wide-metal rule scripts |
+| crossings/ | configuration of the corners between the sign-off corners, run by `make crossings` |
 | rtl/ | calibration logic (scalp_ctrl.sv), its testbench and Makefile |
 | bench/ | ngspice decks, one a bench |
 | scalp/ | measurement code run after each bench, and the gm/ID sweep |
 | flow/ | OpenROAD flow script for the logic |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (scalp of kind models, integ1 of kind analog), the locked limits and the pending list |
 | doc/ | design review, design notes and datasheet |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement and layout rule code, planted faults in tests/faults |
 
 ## Use
 
 The tools are ngspice with the PDK's OSDI models, Icarus Verilog with ngspice's d_cosim
-interface, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off command, which is required. Only a
+interface, KLayout with the kit's PCells, Magic and netgen for the drawn core,
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and
+`signoff`, the project's sign-off command, which is required. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
 failed is listed in `signoff/pending`.
 
-    make          # step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png
-    make test     # unit tests, logic testbench, then signoff run on every configuration
+    make            # step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png
+    make test       # unit tests, logic testbench, the integ1 layout, then signoff run on every configuration
+    make cpu        # cost of a whole-filter period at tt (benchmark, outside CI)
+    make crossings  # each block's shortest bench at the corners between the sign-off corners (outside CI)
 
 `.ci/run` installs the packages it uses, runs `make test` and prints `signoff/pending`.

@@ -334,3 +334,13 @@ agree, but OTA3 resets its transfer node to vcmi rather than sampling its own su
 its 1/f noise reaches vout whole and the start-up trim removes only the static part. The plan's
 budget of 80 uV left it out. Correlated double sampling in the output stage, or a larger OTA3
 input pair, is the fix that remains, and the row stays pending until then.
+
+Rising step outside CI
+----------------------
+
+The 345-period run of a rising input step at slow, which drives vout below vcm, put CI near its
+two-hour limit, so its three rows (``f3db_falling_output``, ``dc_gain_falling_output`` and
+``summing_node_min_falling_output``) moved to ``crossings/scalp.toml`` and run by ``make
+falling``. That run gave 2.005 kHz, -0.11 dB and 0.230 V on s3, all met, with no decision
+against its input.
+

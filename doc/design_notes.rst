@@ -251,7 +251,9 @@ Cost of a whole-filter period
 
 The benchmark deck (``make cpu``, 40 periods at tt with the input at vcm, calibration included)
 reads ngspice's own statistics. The iteration count is repeatable; the seconds depend on how many
-other simulations shared the 8 cores (3 to 10 during these runs).
+other simulations shared the 8 cores (3 to 10 during these runs). The first row is ``make cpu``
+on the first circuit; the other rows are ngspice runs of copies of the deck that ``make cpu`` wrote,
+with only the ``.option`` line changed, and the committed row is ``make cpu`` itself.
 
 .. list-table::
    :header-rows: 1

@@ -225,18 +225,33 @@ capacitors, so it compares against a device-only netlist that ``layout/devices.p
 the ip/ files; and the own rule scripts, as command benches of kind analog, check that the GDS
 labels every port of the netlist they are run for.
 
-Trimmed offset biased low at the slow corner
---------------------------------------------
+Trimmed offset biased low at the slow corner: vcm read inside its own kick
+-------------------------------------------------------------------------
 
-In the 30-sample run at slow and -40 C (CI run of ``signoff run signoff/scalp.toml``) every
-sample trimmed low, -3.13 to -0.73 mV at -40 C and -2.44 to -0.10 mV at 105 C, so the worst samples miss the +/-3 mV limit. The waveform of
-sample 6 shows why. At the strobe of period 30 the comparator saw vout at -0.17 mV, while the SAR
-load held -2.12 mV for the same period: the load's own kit transmission gate, as it opens at the
-end of ph1, leaves about -2 mV of its channel charge on the 2 pF load, which the comparator,
-reading vout in ph2, cannot see. The search then ends within half a step of the comparator's
-zero, so the held output lands between about -3 and -0.5 mV. A comparator reference taken from
-a replica of the load's gate, or a trim target offset by its injection, is the fix that remains,
-and the row stays in ``signoff/pending``. This is the first attempt on the repaired circuit.
+In the 30-sample run at slow (CI run of ``signoff run signoff/scalp.toml``) every sample trimmed
+low, -3.13 to -0.73 mV at -40 C and -2.44 to -0.10 mV at 105 C, so the worst samples missed the
++/-3 mV limit. The first reading of sample 6 blamed the SAR load's own gate. A later run
+(``signoff sim signoff/scalp.toml trim --corner slow --samples 6 --at temp=-40``) printed vout,
+the load and vcm at every time point around the gate's opening, and found otherwise. As ph1
+falls, the filter's switches on vcm dump charge into it through the bench's 1 kOhm source (which
+of them gives most was not measured): vcm rises by 12 mV for a fraction of a nanosecond and is still
+about 2 mV high 10 to 100 ns later, and settles within 0.05 mV by 300 ns. vout itself moves by
+under 0.1 mV. The measurement read vcm at the same instant as the load, 10 ns after the gate
+opens, so the figure took about -2 mV that is vcm's kick, not the output's. A copy of the deck
+without the SAR load's gate showed the same step in vout - vcm, which rules the gate out.
+
+The held output is now the load 10 ns after its gate opens against vcm 5 ns before it, where vcm
+has settled through ph1, which is the reference an ADC converting later in the period sees
+(``sampling.held_output``; the synthetic runs of the tests carry a +3 mV, 300 ns vcm kick at every
+ph1 fall, and ten tests fail with the old reading). Recomputed from the same waveforms, samples 1,
+2, 4 and 5 at -40 C read +0.56, +1.20, +0.80 and +1.79 mV against -2.00, -1.46, -1.98 and -0.89 mV
+before, close to vout - vcm at the end of ph2, where the comparator reads (-0.07 mV on sample 1). The
+new reading moves every held-output figure (trim, step, tone and output-stage benches); the
+figures in the README come from the CI run named there.
+
+The kick itself stays: the filter moves its vcm input by about 2 mV for some 100 ns after each
+ph1 fall, through 1 kOhm. An ADC that samples its input against vcm at that instant would see
+it; one that converts later in the period does not. It is not held by a row yet.
 
 Stops in the mismatch runs
 --------------------------

@@ -39,12 +39,16 @@ def periods(data, vdd):
 # the load's gate opens when ph1 falls and the bench resets the load 20 ns later; the sample is
 # read between the two, clear of the gate's own edge
 SAR_DELAY = 10e-9
+# the filter's switches kick vcm through its 1 kOhm source as ph1 falls (about +2 mV for 100 ns
+# at slow), so the reference is read before the gate opens, where it has settled through ph1
+VCM_LEAD = 5e-9
 
 
 def held_output(data, edges):
-    """vout - vcm as the SAR load holds it, SAR_DELAY after its gate opens at each edge."""
-    instants = np.asarray(edges) + SAR_DELAY
-    return sample(data, "sar", instants) - sample(data, "vcm", instants)
+    """Held sample minus vcm: the SAR load SAR_DELAY after its gate opens at each edge, against
+    vcm VCM_LEAD before the edge."""
+    edges = np.asarray(edges)
+    return sample(data, "sar", edges + SAR_DELAY) - sample(data, "vcm", edges - VCM_LEAD)
 
 
 def drive_and_output(data, vdd):

@@ -75,7 +75,9 @@ Performance
 
 The figures come from one CI run of ``signoff run signoff/scalp.toml`` on the schematic, with
 trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 105 C). The rows that miss or are not measured are listed in
+fast: ff, 1.32 V, 105 C). The step, tone and trim figures are from the run after the held output
+was first read against vcm before the SAR gate opens; the others are from the run before it, whose
+benches did not change. The rows that miss or are not measured are listed in
 ``signoff/pending``.
 
 .. list-table:: Results at each corner (schematic)
@@ -89,51 +91,51 @@ fast: ff, 1.32 V, 105 C). The rows that miss or are not measured are listed in
      - Bench
    * - -3 dB frequency at 1.08 V, typical
      - 1.8 to 2.2 kHz
-     - 2.002
+     - 2.000
      -
      -
      - step
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
      - 2.002
-     - 2.005
-     - 2.002
+     - 2.003
+     - 1.999
      - step
    * - DC gain
      - +/-0.5 dB
-     - -0.08
-     - -0.11
-     - -0.12
+     - -0.06
+     - -0.05
+     - -0.09
      - step
    * - attenuation at 20 kHz
      - 36 dB min
-     - 38.9
-     - 39.1
-     - 38.9
+     - 39.2
+     - 39.2
+     - 39.2
      - stopband
    * - offset after trim, nominal devices
      - +/-3 mV
-     - -0.80
-     - -1.07
-     - -0.56
+     - +1.87
+     - +1.50
+     - +2.41
      - trim
    * - offset after trim, 30 samples at -40 C
      - +/-3 mV
      -
-     - -3.13 to -0.73
+     - -0.45 to +1.80 (28 run through)
      -
      - trim
    * - offset after trim, 30 samples at 105 C
      - +/-3 mV
      -
-     - -2.44 to -0.10
+     - -0.31 to +2.01 (29 run through)
      -
      - trim
    * - offset before trim, nominal
      - printed
-     - +2.66
-     - -2.18
-     - +8.24
+     - +5.06
+     - +0.35
+     - +10.97
      - trim
    * - calibration cycles
      - 40 max

@@ -249,6 +249,13 @@ before, close to vout - vcm at the end of ph2, where the comparator reads (-0.07
 new reading moves every held-output figure (trim, step, tone and output-stage benches); the
 figures in the README come from the CI run named there.
 
+In the next clean-clone CI run the 57 mismatch runs that went through read -0.45 to +1.80 mV at
+-40 C and -0.31 to +2.01 mV at 105 C, and the nominal runs +1.87, +1.50 and +2.41 mV at tt, slow
+and fast, all within the limit; the same three runs stopped as before, so the row stays in
+``signoff/pending``. The offsets now sit high by about 1 to 2 mV; the cause of that bias was not
+analysed (the output-stage rows ``output_hold_change`` and ``output_cf_offset_difference`` show
+changes of that size between the strobe and the load's opening at fast).
+
 The kick itself stays: the filter moves its vcm input by about 2 mV for some 100 ns after each
 ph1 fall, through 1 kOhm. An ADC that samples its input against vcm at that instant would see
 it; one that converts later in the period does not. It is not held by a row yet.

@@ -317,7 +317,7 @@ level; 0.2 ns source edges, 13% fewer iterations under trap on the first circuit
 while the stops above were traced; clk edges on the SAR reset's instants; and trap at trtol 7,
 which reaches 4.7 s but misreads the comparator at fast and stops at slow.
 
-The whole CI run on a clean clone took 99 minutes, and 109 minutes after the held-output change, (``.ci/run`` on a clean clone, with the rising-step run at slow stopped part way and since moved out of CI) on 8 cores, against the 60 minutes aimed at.
+The whole CI run on a clean clone took 99 minutes (``.ci/run`` on a clean clone, with the rising-step run at slow stopped part way and since moved out of CI) on 8 cores, and 109 minutes in the run after the held-output change, against the 60 minutes aimed at.
 Of its about 6,850 whole-filter periods, the 60 mismatch trim runs take 4,440, because the locked
 trimmed-offset row holds all 30 samples at both temperatures.
 

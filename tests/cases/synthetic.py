@@ -44,8 +44,8 @@ def transient(values, vdd=1.08, reset_periods=3, columns=None):
         "ph2": square(time, PERIOD / 2 + 50e-9, PERIOD - 50e-9, vdd),
         "run": np.where(time >= reset_periods * PERIOD - 20e-9, vdd, 0.0),
         "rstn": np.where(time >= (reset_periods - 2) * PERIOD + PERIOD / 4, vdd, 0.0),
-        # the filter's switches kick vcm by +3 mV from each ph1 fall for 300 ns, as they do
-        # through its 1 kOhm source
+        # a +3 mV, 300 ns kick on vcm from each ph1 fall, larger and longer than the one the
+        # filter's switches give through its 1 kOhm source (about 2 mV for 100 ns at slow)
         "vcm": vcm + np.where(square(time, PERIOD / 2 - 50e-9, PERIOD / 2 + 250e-9, vdd) > 0, 3e-3, 0.0),
         # the load keeps its sample for the 20 ns between its gate opening and its reset,
         # with a 5 mV spike for 2 ns on either side of the opening, as the gate's edges give it

@@ -128,12 +128,16 @@ gave these counts of decisions against a clear input:
      - 0
      - 0
      - 0
+   * - trap, reltol 1e-3, trtol 3, xmu 0.49
+     - 0
+     - 0
+     - 0
 
 At reltol 1e-3 the error allowed on the comparator's floating nodes is near a millivolt, and a
 tighter truncation tolerance keeps the step size small enough around each strobe. Reltol 3e-4
 costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in
 which the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the
-co-simulated logic is present). The trim, step and tone benches count their own decisions
+co-simulated logic is present), damped by xmu 0.49 since the stops described below. The trim, step and tone benches count their own decisions
 against a clear input, so a run in which the comparator misreads fails a row.
 
 Preamplifier gates floating while disabled
@@ -180,11 +184,11 @@ control a step of a few units of rounding. The early phases and clk now start 0.
 their partners, and the same deck runs through. The source edges went back from 0.2 ns to 1 ns
 while the stops were traced and were not tried again.
 
-Stops at the latch strobe at the slow corner
---------------------------------------------
+Stops where ph2e falls at the slow corner
+-----------------------------------------
 
-The trim and step runs at slow then stopped at 174.91 us, where ph2e falls and the latch
-regenerates ("cause unrecorded"). The latch's inner nodes carried 1 fF each. With 4 fF, a wire
+The trim and step runs at slow then stopped at 174.91 us, where ph2e falls ("cause
+unrecorded"). The latch's inner nodes carried 1 fF each. With 4 fF, a wire
 estimate for the routing between the cross-coupled pairs, the same deck runs through; so did
 copies with gmin 1e-11, rshunt 1e11 or xtrtol 2, which shows how close to the edge of the step
 control these runs sit.
@@ -263,10 +267,21 @@ it; one that converts later in the period does not. It is not held by a row yet.
 Stops in the mismatch runs
 --------------------------
 
-Three of the 60 mismatch trim runs still stopped with "timestep too small", each exactly where
-ph2e falls and the latch regenerates (sample 3 at -40 C at 124.91 us). The 4 fF latch loads
-moved the nominal slow run past its stop but did not remove the kind of event, and the rows that
-lose those samples stand in ``signoff/pending``.
+Three of the 60 mismatch trim runs in the clean-clone CI run still stopped with "timestep too
+small": sample 3 at -40 C at 124.91 us and sample 12 at -40 C at 108.24 us, both where ph2e
+falls, and sample 7 at 105 C at 345.81 us, 23 ns after ph1 falls, where the SAR load's reset
+closes. These stops had been put down to the latch strobe, but in sample 3 the latch is still
+held in reset at that edge (its strobe stays at 0 V), because calibration starts later.
+
+A copy of the sample 3 deck with every node saved stops at the same instant. Over its last
+accepted points, the nodes of the trim DAC's delay cell and plate drivers, which sit at a rail,
+alternate in sign from step to step (-0.9, +0.8, -0.7 mV), the ringing of trapezoidal
+integration on nodes that carry almost no capacitance. Trapezoidal integration with a slight
+damping (``xmu`` 0.49 in place of 0.5) runs all three decks through, and they trim to +0.12,
++1.04 and +0.78 mV with no decision against its input (ngspice runs of copies of the CI decks).
+The comparator bench under the same integration decides every input right at tt, slow and fast
+(``signoff sim signoff/scalp.toml comparator --corner tt,slow,fast``, 0 wrong and 9 small
+decisions at each corner). Every trapezoidal deck now sets ``xmu=0.49``.
 
 Cost of a whole-filter period
 -----------------------------

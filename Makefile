@@ -45,7 +45,7 @@ falling: rtl
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs
 CROSSING_BENCHES := tgate rshunt ota loop loop_out startup ctrl phasegen comparator integ1 integ2 outstage
 crossings: rtl
-	$(SIGNOFF) sim crossings/scalp.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	$(SIGNOFF) sim crossings/scalp.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
 # copy of the locked limits; run by hand when the lock changes
 lock:

@@ -11,9 +11,14 @@ The OTA part assumes that each summing node carries its OTA's noise as the bench
 it in that OTA's loop, and that every packet takes the node's value at the end of its phase. The
 two halves sample the same OTA half a period apart, so the P2D subtraction removes only what is
 common to both samples: the 1/f noise of OTA1 and OTA2 is taken as cancelled exactly that far and
-no further. Their wideband noise folds from every alias of the 120 kHz sampling. OTA3's noise,
-read at the end of ph1 and carried from ph2 with gain Cs/Cf, is never subtracted, so its 1/f noise
-reaches the output whole. OTA3's ph2 sample is taken with its ph1 (hold) loop's spectrum.
+no further. Their wideband noise folds from every alias of the 120 kHz sampling.
+
+OTA3's noise is never subtracted. While vout is held, s3 carries Cx and its own loads beside Cf,
+so vout moves by 1 + (Cx + loads) / Cf times the noise on s3. That excess stays on Cx when the
+cleared Cf is switched in after the SAR sample, and leaves vout one period later, so it is
+high-passed in band and only the part of the noise that changes between the two instants gets
+through. The ph2 sample is carried with Cs/Cf, so 1/f noise and offset reach vout with 1 + Cs/Cf.
+OTA3's ph2 sample is taken with its ph1 (hold) loop's spectrum.
 """
 
 import math
@@ -38,6 +43,14 @@ F = 0.8e-12
 # output stage, with the trim dac's 48 units of 2.22 fF beside Cs on the transfer node
 FEEDBACK = 1.2e-12
 TRANSFER = 0.6e-12 + 48 * 2.22e-15
+
+# s3 while vout is held: cx, wire and cfa's top plate, and about 10 fF of switch junctions
+SUMMING_LOAD = 1.6e-12 + 14e-15 + 10e-15
+HOLD_GAIN = 1 + SUMMING_LOAD / FEEDBACK
+
+# the cleared cf meets s3 this long after the sar sample: clk falls 19 ns after ph1 and cfsel
+# then passes the logic and the select gates. From 15 to 35 ns ota3's part moves by 1%.
+SWAP_DELAY = 25e-9
 
 COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 NODES = ("s1", "s2", "s3")
@@ -157,6 +170,40 @@ def read_spectrum(path):
     return frequency, density
 
 
+def read_hold_gain(path):
+    """Largest closed-loop gain magnitude from OTA3's input to vout in the deck's hold loop.
+
+    The file holds frequency, real and imaginary parts. The largest value lies between the
+    fixture's corner below and the loop's roll-off above, where the gain is the capacitor ratio.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no hold gain")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise NoiseError(f"{path}:{number}: expected frequency, real, imaginary, got {line.strip()!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: unreadable number in {line.strip()!r}") from None
+    if len(rows) < 3:
+        raise NoiseError(f"{path}: fewer than three frequency points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: value that is not finite")
+    return float(np.max(np.hypot(data[:, 1], data[:, 2])))
+
+
+def check_hold_gain(measured):
+    """The deck's hold gain must agree with HOLD_GAIN, which the estimate takes, within 1%."""
+    if not abs(measured / HOLD_GAIN - 1) <= 0.01:
+        raise NoiseError(f"the deck's hold gain is {measured:.4f} where the estimate takes {HOLD_GAIN:.4f}")
+
+
 def alias_sums(frequency, density, band):
     """Power density of a node (one-sided V^2/Hz) folded onto band, over even and odd aliases.
 
@@ -185,12 +232,51 @@ def folded(even, odd, whole, half, frequency):
     return even * np.abs(whole + half * turn) ** 2 + odd * np.abs(whole - half * turn) ** 2
 
 
+def aliased(frequency, density, band, streams):
+    """Output density (one-sided V^2/Hz) on band of a node read by several sample streams.
+
+    streams holds (transfer, offset) pairs: each stream's transfer to the output on band, and how
+    long after the output's own sample it reads the node (s). A stream read later turns alias m,
+    at f - m fs, by exp(j 2 pi (f - m fs) offset). The sweep is taken as silent above its top.
+    """
+    band = np.asarray(band, dtype=float)
+    log_frequency = np.log(frequency)
+    log_power = np.log(np.asarray(density, dtype=float) ** 2)
+    count = int(frequency[-1] // SAMPLE_RATE) + 1
+    multiple = np.arange(-count, count + 1)
+    result = np.zeros(band.shape)
+
+    # a few band points at a time, to keep the alias matrix small
+    for start in range(0, band.size, 25):
+        rows = slice(start, start + 25)
+        signed = band[rows, None] - multiple[None, :] * SAMPLE_RATE
+        alias = np.abs(signed)
+        inside = (alias >= frequency[0]) & (alias <= frequency[-1])
+        power = np.zeros(alias.shape)
+        power[inside] = np.exp(np.interp(np.log(alias[inside]), log_frequency, log_power))
+        gain = np.zeros(alias.shape, dtype=complex)
+        for transfer, offset in streams:
+            transfer = np.broadcast_to(np.asarray(transfer, dtype=complex), band.shape)
+            gain += transfer[rows, None] * np.exp(2j * np.pi * signed * offset)
+        result[rows] = (power * np.abs(gain) ** 2).sum(axis=1)
+    return result
+
+
+def output_stage_streams(frequency):
+    """OTA3's sample streams: the held output, the swap that follows it, and the ph2 transfer."""
+    x = delay(frequency)
+    return [
+        (np.full(np.shape(frequency), HOLD_GAIN, dtype=complex), 0.0),
+        (-(HOLD_GAIN - 1) * x, SWAP_DELAY),
+        (TRANSFER / FEEDBACK * x, 0.5 / SAMPLE_RATE),
+    ]
+
+
 def ota_parts(spectra):
     """In-band output rms (V) of each OTA, from its summing node's (frequency, density)."""
     frequency = band_grid()
     x = delay(frequency)
     den = denominator(frequency)
-    share = TRANSFER / FEEDBACK
 
     # ota1 at the first summing node, with its direct share of v1 as sampled by a
     first_whole = A * x * (2 * G + C + D * (1 - x)) / (2 * den)
@@ -199,19 +285,18 @@ def ota_parts(spectra):
     # ota2 at the second summing node, through d (1 - z^-1) / den
     second_whole = D * (1 - x) * (B * (1 - x) + F + A) / (2 * den)
 
-    # ota3 straight to vout, its ph2 sample carried through cs / cf
-    third_whole = np.ones(frequency.shape)
-    third_half = share * x
-
     transfers = {
         "s1": (first_whole, first_half),
         "s2": (second_whole, -second_whole),
-        "s3": (third_whole, third_half),
     }
     parts = {}
     for node, (whole, half) in transfers.items():
         even, odd = alias_sums(*spectra[node], frequency)
         parts[node] = band_rms(frequency, folded(even, odd, whole, half, frequency))
+
+    # ota3 through the hold gain, the swap and its ph2 transfer
+    third = aliased(*spectra["s3"], frequency, output_stage_streams(frequency))
+    parts["s3"] = band_rms(frequency, third)
     return parts
 
 
@@ -232,6 +317,8 @@ def main():
     temperature = temperature_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     spectra = {node: read_spectrum(folder / f"noise_{node}.dat") for node in NODES}
+    hold_gain = read_hold_gain(folder / "hold_gain.dat")
+    check_hold_gain(hold_gain)
 
     ktc = ktc_parts(temperature)
     ota = ota_parts(spectra)
@@ -247,6 +334,7 @@ def main():
         print(f"noise_ota{index}_uvrms = {ota[node] * 1e6:.3f}")
     print(f"noise_ktc_uvrms = {ktc_total * 1e6:.3f}")
     print(f"noise_ota_uvrms = {ota_total * 1e6:.3f}")
+    print(f"noise_hold_gain = {hold_gain:.4f}")
     print(f"noise_uvrms = {total * 1e6:.3f}")
     return 0
 

@@ -13,9 +13,16 @@ def write_spectrum(path, density, frequency=FREQUENCY, header="frequency onoise_
     path.write_text("\n".join(lines) + "\n")
 
 
-def filled_folder(folder, density=30e-9):
+def write_hold_gain(path, peak):
+    frequency = np.logspace(3, 5, 11)
+    gain = peak / (1 + 1j * frequency / 3e5) / (1 - 1j * 300 / frequency)
+    path.write_text("".join(f"{f:.10e} {g.real:.10e} {g.imag:.10e}\n" for f, g in zip(frequency, gain)))
+
+
+def filled_folder(folder, density=30e-9, hold_gain=2.3533):
     for node in noise.NODES:
         write_spectrum(folder / f"noise_{node}.dat", np.full(FREQUENCY.shape, density))
+    write_hold_gain(folder / "hold_gain.dat", hold_gain)
     return folder
 
 
@@ -106,6 +113,47 @@ def test_half_period_difference_cancels_baseband():
     assert np.allclose(summed, 4 * np.cos(np.pi * band / 240e3) ** 2, rtol=1e-9)
 
 
+def test_streams_reproduce_the_half_period_folding():
+    density = 30e-9 * (1 + 1e4 / FREQUENCY) / (1 + (FREQUENCY / 3e6) ** 2)
+    band = noise.band_grid()
+    x = noise.delay(band)
+    whole = 1 + 0.3 * x
+    half = -0.7 * x
+    even, odd = noise.alias_sums(FREQUENCY, density, band)
+    expected = noise.folded(even, odd, whole, half, band)
+    streams = [(whole, 0.0), (half, 0.5 / noise.SAMPLE_RATE)]
+    assert np.allclose(noise.aliased(FREQUENCY, density, band, streams), expected, rtol=1e-9, atol=0)
+
+
+# output stage
+
+def test_hold_gain_from_the_output_stage_capacitors():
+    # cx 1.6 pF and about 20 fF of loads on s3 beside cf of 1.2 pF
+    assert noise.HOLD_GAIN == pytest.approx(2.35, abs=0.01)
+
+
+def output_stage_rms(density):
+    spectra = {node: (FREQUENCY, np.full(FREQUENCY.shape, 1e-15)) for node in noise.NODES}
+    spectra["s3"] = (FREQUENCY, density)
+    return noise.ota_parts(spectra)["s3"]
+
+
+def test_white_output_stage_noise_takes_the_hold_gain():
+    # samples 25 ns apart on a 1 GHz white node are unrelated, so the held output, the swap and
+    # the ph2 transfer add as powers: 2.35^2 + 1.35^2 + 0.589^2
+    variance = (30e-9) ** 2 * 1e9
+    expected = math.sqrt(variance * (2.35**2 + 1.35**2 + 0.589**2) * 1990 / 60e3)
+    assert output_stage_rms(np.full(FREQUENCY.shape, 30e-9)) == pytest.approx(expected, rel=0.02)
+
+
+def test_slow_output_stage_noise_reaches_vout_as_an_offset_would():
+    # 1/f noise is the same at every sample, so the swap takes back the hold gain's excess and
+    # vout moves by 1 + Cs/Cf, not by the hold gain
+    density = 1e-6 / FREQUENCY
+    expected = 1.589 * math.sqrt(1e-12 * (1 / 10 - 1 / 2000))
+    assert output_stage_rms(density) == pytest.approx(expected, rel=0.02)
+
+
 # whole run and bad inputs
 
 def test_main_prints_every_part(tmp_path, monkeypatch, capsys):
@@ -117,6 +165,37 @@ def test_main_prints_every_part(tmp_path, monkeypatch, capsys):
     parts = math.hypot(float(figures["noise_ktc_uvrms"]), float(figures["noise_ota_uvrms"]))
     assert total == pytest.approx(parts, rel=1e-3)
     assert float(figures["noise_ktc_uvrms"]) > 30
+
+
+def test_hold_gain_is_read_at_its_peak(tmp_path):
+    path = tmp_path / "hold_gain.dat"
+    write_hold_gain(path, 2.3533)
+    assert noise.read_hold_gain(path) == pytest.approx(2.3533, rel=2e-3)
+
+
+@pytest.mark.parametrize("peak", [1.0, 1.17, 4.7])
+def test_deck_without_the_hold_capacitors_fails(tmp_path, monkeypatch, peak):
+    # a deck without cx reads 1.0, and 1.17 and 4.7 are half and twice the hold gain
+    monkeypatch.setenv("SIGNOFF_DIR", str(filled_folder(tmp_path, hold_gain=peak)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(noise.NoiseError, match="hold gain"):
+        noise.main()
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "number", "short"])
+def test_garbled_hold_gain_fails(tmp_path, damage):
+    path = tmp_path / "hold_gain.dat"
+    write_hold_gain(path, 2.3533)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "columns":
+        path.write_text(path.read_text() + "1e6 2.0\n")
+    elif damage == "number":
+        path.write_text(path.read_text().replace("e+03", "e+0x", 1))
+    else:
+        path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_hold_gain(path)
 
 
 def test_missing_temperature_fails(tmp_path, monkeypatch):

@@ -128,17 +128,18 @@ gave these counts of decisions against a clear input:
      - 0
      - 0
      - 0
-   * - trap, reltol 1e-3, trtol 3, xmu 0.49
+   * - trap, reltol 1e-3, trtol 3, xmu 0.499
      - 0
      - 0
      - 0
 
 At reltol 1e-3 the error allowed on the comparator's floating nodes is near a millivolt, and a
 tighter truncation tolerance keeps the step size small enough around each strobe. Reltol 3e-4
-costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in
-which the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the
-co-simulated logic is present), damped by xmu 0.49 since the stops described below. The trim, step and tone benches count their own decisions
-against a clear input, so a run in which the comparator misreads fails a row.
+costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in which
+the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the co-simulated
+logic is present), damped by xmu 0.499 since the stops described below. The trim, step and tone
+benches count their own decisions against a clear input, so a run in which the comparator misreads
+fails a row.
 
 Preamplifier gates floating while disabled
 ------------------------------------------
@@ -268,20 +269,21 @@ Stops in the mismatch runs
 --------------------------
 
 Three of the 60 mismatch trim runs in the clean-clone CI run still stopped with "timestep too
-small": sample 3 at -40 C at 124.91 us and sample 12 at -40 C at 108.24 us, both where ph2e
-falls, and sample 7 at 105 C at 345.81 us, 23 ns after ph1 falls, where the SAR load's reset
-closes. These stops had been put down to the latch strobe, but in sample 3 the latch is still
-held in reset at that edge (its strobe stays at 0 V), because calibration starts later.
+small": sample 3 at -40 C at 124.91 us and sample 7 at 105 C at 108.24 us, both where ph2e falls,
+and sample 12 at -40 C at 345.81 us, 23 ns after ph1 falls, where the SAR load's reset closes.
+These stops had been put down to the latch strobe, but in sample 3 the latch is still held in
+reset at that edge (its strobe stays at 0 V), because calibration starts later.
 
 A copy of the sample 3 deck with every node saved stops at the same instant. Over its last
 accepted points, the nodes of the trim DAC's delay cell and plate drivers, which sit at a rail,
 alternate in sign from step to step (-0.9, +0.8, -0.7 mV), the ringing of trapezoidal
-integration on nodes that carry almost no capacitance. Trapezoidal integration with a slight
-damping (``xmu`` 0.49 in place of 0.5) runs all three decks through, and they trim to +0.12,
-+1.04 and +0.78 mV with no decision against its input (ngspice runs of copies of the CI decks).
-The comparator bench under the same integration decides every input right at tt, slow and fast
-(``signoff sim signoff/scalp.toml comparator --corner tt,slow,fast``, 0 wrong and 9 small
-decisions at each corner). Every trapezoidal deck now sets ``xmu=0.49``.
+integration on nodes that carry almost no capacitance. A slight damping of the trapezoidal rule
+(ngspice's ``xmu`` at 0.499 in place of 0.5) runs all three decks through, and they trim to
++0.13, +0.81 and +1.06 mV (samples 3, 7 and 12) with no decision against its input, while copies
+cut to end just after the stop still stop at 0.5 (ngspice runs of copies of the CI decks). At 0.49 the benchmark deck took 27% more iterations a period, at 0.499 1.7% more
+(cost table below). The comparator bench under xmu 0.499 decides every input right at tt, slow
+and fast (``signoff sim signoff/scalp.toml comparator --corner tt,slow,fast``, 0 wrong and 9
+small decisions at each corner). Every trapezoidal deck now sets ``xmu=0.499``.
 
 Cost of a whole-filter period
 -----------------------------
@@ -290,7 +292,7 @@ The benchmark deck (``make cpu``, 40 periods at tt with the input at vcm, calibr
 reads ngspice's own statistics. The iteration count is repeatable; the seconds depend on how many
 other simulations shared the 8 cores (3 to 10 during these runs). The first row is ``make cpu``
 on the first circuit; the other rows are ngspice runs of copies of the deck that ``make cpu`` wrote,
-with only the ``.option`` line changed, and the committed row is ``make cpu`` itself.
+with only the ``.option`` line changed.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +321,22 @@ with only the ``.option`` line changed, and the committed row is ``make cpu`` it
      - 11.8
      - 505
      - 3240
-   * - repaired circuit, trap, reltol 1e-3, trtol 3 (committed)
+   * - repaired circuit, trap, reltol 1e-3, trtol 3
      - 6.41
      - 418
      - 2004
+   * - same, run again on the current circuit
+     - 5.76
+     - 480
+     - 2053
+   * - current circuit, trap, trtol 3, xmu 0.49
+     - 7.83
+     - 483
+     - 2608
+   * - current circuit, trap, trtol 3, xmu 0.499 (as committed)
+     - 5.27
+     - 481
+     - 2088
 
 The repaired top level has 518 MOS devices against 615 before (same count over its
 subcircuits), 180 of them in the phase generator against 258. The target of 4 CPU seconds a
@@ -359,10 +373,16 @@ holds no analog signal, so it keeps gear integration with a ``.option`` line of 
 Output-stage flicker noise
 --------------------------
 
-The section below describes the first circuit. The noise deck (``bench/noise.spice``) now reads
-65.8, 56.8 and 75.5 uV at tt, slow and fast in the CI run, under the 100 uV stretch limit, but it
-does not yet carry the 1.6 pF capacitor on s3, which raises OTA3's noise gain by an estimated 1.7
-times, so the figure is optimistic.
+The section below describes the first circuit. The noise deck (``bench/noise.spice``) read 65.8,
+56.8 and 75.5 uV at tt, slow and fast in the CI run, but it left out the 1.6 pF capacitor (Cx) on
+s3, and the estimate took OTA3's noise to vout with a gain of one. While vout is held, noise on s3
+reaches it with 1 + (Cx + loads) / Cf, 2.35. That excess stays on Cx when the cleared Cf is
+switched in after the SAR sample and leaves vout one period later, so in band it is a first
+difference, and 1/f noise reaches vout with 1 + Cs/Cf, as an offset does. The deck now carries
+Cx, Cf's switches, the open transfer switch and the s3 plate loads, and checks its own AC hold
+gain against the ratio that the estimate takes (2.3535, 2.3527 and 2.3493 against 2.353). The
+estimate reads 67.2, 58.1 and 77.2 uV at tt, slow and fast (``signoff sim signoff/scalp.toml
+noise`` at each corner), and OTA3's part rose by 11%, not the 1.7 times first estimated.
 
 
 The noise estimate (``signoff sim signoff/scalp.toml noise``, schematic) gives 107 uV rms from
@@ -383,3 +403,156 @@ two-hour limit, so its three rows (``f3db_falling_output``, ``dc_gain_falling_ou
 falling``. That run gave 2.005 kHz, -0.11 dB and 0.230 V on s3, all met, with no decision
 against its input.
 
+
+Crossing corners
+----------------
+
+``make crossings`` ran each block's shortest bench at five corners inside the specification's
+ranges that the sign-off corners do not reach (schematic, ``signoff sim crossings/scalp.toml``
+with two cores, in two parts). Every run went through. The corners are ss at 1.08 V and 105 C
+with wcs passives (ss_hot), ff at 1.08 V and 105 C with bcs (ff_hot_low), ff at 1.32 V and
+-40 C with bcs (ff_cold), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 105 C
+with wcs (ff_wcs). Where a row has two runs at a corner, the worse is shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - integ1_drift (%)
+     - 0.0082
+     - 0.0328
+     - 0.0278
+     - 0.0197
+     - 0.0193
+     - 0.25 max
+   * - integ1_drift_full (%)
+     - 0.908
+     - 1.019
+     - 0.623
+     - 0.510
+     - 0.825
+     - 1.15 max
+   * - integ2_drift (%)
+     - 0.536
+     - 0.653
+     - 0.364
+     - 0.312
+     - 0.553
+     - 1 max
+   * - s1_rail_margin (V)
+     - 0.251
+     - 0.242
+     - 0.291
+     - 0.257
+     - 0.291
+     - 0.05 min
+   * - s2_rail_margin (V)
+     - 0.126
+     - 0.129
+     - 0.149
+     - 0.138
+     - 0.143
+     - 0.05 min
+   * - pm_integrator1 (deg)
+     - 81.6
+     - 78.0
+     - 76.1
+     - 80.1
+     - 79.9
+     - 60 min
+   * - pm_integrator2 (deg)
+     - 83.6
+     - 80.4
+     - 78.5
+     - 80.3
+     - 82.2
+     - 60 min
+   * - pm_output_stage (deg)
+     - 86.7
+     - 86.9
+     - 86.5
+     - 85.1
+     - 87.3
+     - 60 min
+   * - switch_on_resistance (kOhm)
+     - 13.3
+     - 7.8
+     - 4.1
+     - 14.8
+     - 5.7
+     - 20 max
+   * - switch_on_resistance_g (kOhm)
+     - 27.2
+     - 13.8
+     - 7.1
+     - 40.6
+     - 9.9
+     - 60 max
+   * - bias_startup (us)
+     - 3.87
+     - 2.71
+     - 3.15
+     - 3.23
+     - 3.83
+     - 20 max
+   * - ota_gain_range (dB)
+     - **33.7**
+     - **37.5**
+     - 58.7
+     - 51.6
+     - 53.2
+     - 50 min
+   * - output_settled_at_strobe (mV)
+     - 0.081
+     - 0.099
+     - 0.255
+     - 0.069
+     - **0.566**
+     - 0.5 max
+   * - output_settled_at_strobe_full_scale (mV)
+     - **1.167**
+     - 0.319
+     - **0.838**
+     - 0.179
+     - **1.175**
+     - 0.5 max
+   * - output_cf_offset_difference (mV)
+     - 0.094
+     - 0.066
+     - **1.061**
+     - 0.054
+     - **0.999**
+     - 0.5 max
+   * - output_hold_change (mV)
+     - 0.158
+     - 0.318
+     - **1.116**
+     - 0.174
+     - **1.797**
+     - 0.5 max
+
+The other rows of these benches (idle-plate loss, vcmi level and settling, the loop bench's
+output margin, switch leakage, solver leakage, the logic's reset state and select edges, the
+comparator's decisions, the phase functions and the park delay) are met at all five.
+
+The OTA's gain over its output range misses at 1.08 V and 105 C. The node below the nmos cascode
+sits at 0.227 V, so at vcm - 0.3 V (0.24 V) the cascode and its sink leave saturation; at the
+1.08 V full scale of vcm - 0.25 V the gain is still only 41.0 and 47.2 dB (a copy of the deck),
+and at the upper end 48.3 and 47.3 dB. The whole filter was not run at these corners, so the
+effect on the step and trim figures is not measured.
+
+The output stage settles too slowly at 105 C with wcs capacitors: vout is still 0.9 mV from its
+strobe value 1 us before the strobe at ff_wcs, a time constant of about 0.5 us, because the
+transfer loop's unity-gain frequency falls to about 0.5 MHz there against about 0.9 MHz cold. The
+full-scale miss at ff_cold is not explained by this and was not analysed. The Cf offset
+difference and the hold change follow the supply rather than the temperature (under 0.32 mV at
+every 1.08 V corner, and missed at 1.32 V hot and cold). The two capacitors' strobed values
+agree within 0.4 mV, while the values held at the SAR gate alternate with the holding capacitor
+by 1 to 2 mV, so the difference forms in ph1 while vout recovers from the SAR kick. The
+mechanism was not isolated. These misses stand in ``signoff/pending`` under ``crossings``.

@@ -409,7 +409,8 @@ Crossing corners
 
 ``make crossings`` ran each block's shortest bench at five corners inside the specification's
 ranges that the sign-off corners do not reach (schematic, ``signoff sim crossings/scalp.toml``
-with two cores, in two parts). Every run went through. The corners are ss at 1.08 V and 105 C
+with two cores, in two parts, before the xmu damping described above was set in the output-stage
+deck). Every run went through. The corners are ss at 1.08 V and 105 C
 with wcs passives (ss_hot), ff at 1.08 V and 105 C with bcs (ff_hot_low), ff at 1.32 V and
 -40 C with bcs (ff_cold), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 105 C
 with wcs (ff_wcs). Where a row has two runs at a corner, the worse is shown.

@@ -72,11 +72,15 @@ ARRAY = [
 # (top plate, bottom plate) of each unit letter
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
-# Summing-side tracks (s1 and the plates that join it) have quiet neighbours only, because a
-# femtofarad from s1 or a top plate to a net that differs between the halves is a charge error.
-TRACK_ORDER = ["vdd", "v1", "vcmi", "s1", "vret", "cpr", "vbp", "dpt", "vcp", "dnt", "vcn", "cnr", "vbn",
-               "dpb", "cpl", "vcm", "gl", "vin", "v2", "cnl", "dnb",
-               "ota.tail", "ota.f1", "ota.f2", "ota.x", "ota.p1", "ota.p2", "vss"]
+# Track field, from the pmos row down. The plate nets of Cp and Cn, and of Dp and Dn, sit in mirrored
+# places between grounded shield tracks, so that each pair sees the same neighbours over the same length.
+# Bottom-plate tracks are nearest the array, so their Metal5 exits cross no summing-side track.
+TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
+               "shield", "dpb", "shield", "cpl", "shield", "gl", "shield", "cnl", "shield", "dnb", "shield",
+               "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
+               "shield", "dpt", "shield", "cpr", "shield", "s1", "shield", "cnr", "shield", "dnt", "shield",
+               "ota.x", "ota.f1", "ota.f2", "vss"]
+MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -391,7 +395,9 @@ def build(out, folder, schematic):
     # nets and their tracks come from the tables, so the rows are placed after the channel height is known
     nets = {net for row in SWITCHES for net in row[5:] if net} | {net for row in OTA for net in row[5:]}
     nets |= {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()}
-    order = [net for net in TRACK_ORDER if net in nets] + sorted(nets - set(TRACK_ORDER))
+    order = [f"shield.{i}" if net == "shield" else net for i, net in enumerate(TRACK_ORDER)
+             if net == "shield" or net in nets]
+    order += sorted(nets - set(TRACK_ORDER))
     channel_bottom = nmos_edge + 2.8
     track_y = {net: channel_bottom + TRACK_PITCH * (len(order) - 1 - i) for i, net in enumerate(order)}
     pmos_edge = channel_bottom + TRACK_PITCH * (len(order) - 1) + 2.8
@@ -461,6 +467,23 @@ def build(out, folder, schematic):
             core.stack(x, target, "m4", "m5")
         reach.setdefault(net, []).append(x)
     check_risers(core.risers, track_y)
+
+    # mirrored pairs run over the same span
+    for first, second in MIRRORED:
+        both = reach[first] + reach[second]
+        reach[first] = reach[second] = [min(both), max(both)]
+
+    # shields, tied to vss by a Metal3 strap left of every riser
+    shields = [net for net in order if net.startswith("shield.")]
+    strap_x = min(x for _, x, _ in core.risers) - 1.2
+    right = max(x for xs in reach.values() for x in xs)
+    for net in shields:
+        core.box("m4", strap_x - 0.4, track_y[net] - TRACK_WIDTH / 2, right + 0.4, track_y[net] + TRACK_WIDTH / 2)
+        core.square("v3", strap_x, track_y[net], 0.095)
+    lowest = track_y["vss"]
+    core.box("m3", strap_x - RISER / 2, lowest - 0.15, strap_x + RISER / 2, max(track_y[net] for net in shields) + 0.15)
+    core.square("v3", strap_x, lowest, 0.095)
+    reach["vss"].append(strap_x)
 
     # tracks, labelled where they are ports
     ports = schematic_ports(schematic)

@@ -76,9 +76,9 @@ PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cp
 # places between grounded shield tracks, so that each pair sees the same neighbours over the same length.
 # Bottom-plate tracks are nearest the array, so their Metal5 exits cross no summing-side track.
 TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
-               "shield", "dpb", "shield", "cpl", "shield", "gl", "shield", "cnl", "shield", "dnb", "shield",
+               "shield", "dpb", "shield", "cpl", "shield", "cnl", "shield", "dnb", "shield",
                "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
-               "shield", "dpt", "shield", "cpr", "shield", "s1", "shield", "cnr", "shield", "dnt", "shield",
+               "shield", "dpt", "shield", "cpr", "shield", "s1", "space", "gl", "shield", "cnr", "shield", "dnt", "shield",
                "ota.x", "ota.f1", "ota.f2", "vss"]
 MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
 
@@ -395,8 +395,8 @@ def build(out, folder, schematic):
     # nets and their tracks come from the tables, so the rows are placed after the channel height is known
     nets = {net for row in SWITCHES for net in row[5:] if net} | {net for row in OTA for net in row[5:]}
     nets |= {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()}
-    order = [f"shield.{i}" if net == "shield" else net for i, net in enumerate(TRACK_ORDER)
-             if net == "shield" or net in nets]
+    order = [f"{net}.{i}" if net in ("shield", "space") else net for i, net in enumerate(TRACK_ORDER)
+             if net in ("shield", "space") or net in nets]
     order += sorted(nets - set(TRACK_ORDER))
     channel_bottom = nmos_edge + 2.8
     track_y = {net: channel_bottom + TRACK_PITCH * (len(order) - 1 - i) for i, net in enumerate(order)}

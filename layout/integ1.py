@@ -72,14 +72,19 @@ ARRAY = [
 # (top plate, bottom plate) of each unit letter
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
-# Track field, from the pmos row down. The plate nets of Cp and Cn, and of Dp and Dn, sit in mirrored
-# places between grounded shield tracks, so that each pair sees the same neighbours over the same length.
-# Bottom-plate tracks are nearest the array, so their Metal5 exits cross no summing-side track.
+# Track field, from the pmos row down. Each plate net of Cp, Cn, Dp and Dn sits between grounded shield
+# tracks in the place of its twin of the other half and over the same span, so that both halves see
+# equal wiring. The phase lines are shielded from each other too, because a complementary pair side by
+# side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the array, so
+# their Metal5 exits cross no summing-side track. gl runs one empty slot from s1, which brings G's
+# coupling to the summing side up to the coupling that Cp and Cn get from their own wiring.
 TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
                "shield", "dpb", "shield", "cpl", "shield", "cnl", "shield", "dnb", "shield",
                "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
                "shield", "dpt", "shield", "cpr", "shield", "s1", "space", "gl", "shield", "cnr", "shield", "dnt", "shield",
-               "ota.x", "ota.f1", "ota.f2", "vss"]
+               "ota.x", "ota.f1", "ota.f2",
+               "shield", "e1", "shield", "e2", "shield", "p1", "shield", "p2", "shield", "p1_b", "shield", "p2_b", "shield",
+               "p1z", "shield", "p2z", "shield", "p1z_b", "shield", "p2z_b", "shield", "vss"]
 MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
 
 LAYERS = {

@@ -175,6 +175,18 @@ half-width dummy on s3, and the two now read within 0.5 to 1 mV, most of which i
 own SAR-load gate. The tunnelling and this charge were also behind the first fast trim run's
 +3.93 mV trimmed offset, where the comparator and the SAR load read 3 to 5 mV apart.
 
+At fast the Cf offset difference and the hold change still miss, by more with the first segment
+of negative sign (1.24 and 2.05 mV) than positive (0.59 and 1.38 mV), so both rows now run both
+signs. Periods held by Cfb repeat within 1 uV, while in periods held by Cfa vout ramps by 0.8 to
+1.1 mV/us through ph2 and ph1, about 1 nA leaving the s3 island, and the strobe values scatter
+from 7.6 to 12.4 mV. Neither reltol 1e-4, gear nor xmu 0.3 removes it, and 0 V probes on every
+device terminal of s3 do, which points at the solution rather than the circuit. The same fast
+decks under ngspice's Sparse solver in place of KLU read 0.23 and 0.12 mV with either sign
+(copies of the decks with only the ``.option`` line changed). vcmi - vret is 2.65 mV in every period on
+both capacitors, so it adds to the common offset, which the trim removes, and does not split
+them. The decks still run KLU until the cost of Sparse and the comparator bench under it are
+measured.
+
 Stops at coinciding source edges
 --------------------------------
 
@@ -216,9 +228,26 @@ the tt netlist located it: with all 511 wiring capacitors removed the drift is 0
 109 on dpt, dnt, cpr and cnr removed 0.19%. The largest terms are the coupling of s1 to e1 and
 e2 (2.3 fF each, which nearly cancel), the unequal plate lines of G and the two C (2.5 to
 3.3 fF), and the idle top plates, which float about 80 mV above vcmi, seen through 5 to 7 fF.
-That estimate explains 0.23 of the 0.61 mV a period, and the rest is not analysed. The core
-needs screened summing-side tracks and equal G and C wiring, and until it has them the
-whole-filter benches simulate the integ1 schematic.
+That estimate explains 0.23 of the 0.61 mV a period, and the rest is not analysed.
+
+Removing and rescaling extracted capacitors in copies of the tt deck split the drift into a part
+that follows the input's sign (0.41 mV a period), set by the balance of the summing side's
+coupling to the G plate against the Cp and Cn bottom plates and v2, and a part that does not
+(0.14 mV), set by phase lines that ran side by side (p2z beside p2z_b and p2_b, with nothing of
+the kind on p1z). The track field now runs the bottom-plate tracks nearest the array, the quiet
+bias lines, then the summing-side tracks, then the phase lines, with a grounded Metal4 shield
+between every two of them and mirrored places and spans for each Cp and Cn, Dp and Dn pair. The
+Metal5 bottom-plate exits no longer cross a summing-side track. G's plate line runs one empty
+slot from s1, which gives it the coupling that Cp and Cn get from their own wiring; right beside
+s1 it overshot. Equal spans on the phase lines as well overshot the other part to -0.12 mV, so
+they keep their own spans. The core is 58,004 um2 with 1,201 fF of extracted wiring, and its
+drift reads 0.113 and 0.071% at tt, 0.041 and 0.204% at slow and 0.065 and 0.061% at fast for
+in_sign +1 and -1 (``signoff run signoff/integ1.toml``), within 0.25%.
+
+The integrator bench of ``signoff/scalp.toml``, which drives the core from the real bias and
+phase generator, reads 0.305% at tt with in_sign -1 on the extracted core (0.002% at +1;
+``signoff sim signoff/scalp.toml integ1 --corner tt`` with the core listed as a cell on its
+extracted netlist). The whole-filter benches therefore still simulate the integ1 schematic.
 
 s1 first ran beside v1 on the full-width Metal4 track (14.3 fF), which alone predicted 3.2 mV of
 the 3.54 mV a period of full-scale drift. The track order now gives s1 and the top-plate tracks

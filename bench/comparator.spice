@@ -4,8 +4,8 @@ comparator decisions near zero, with and without the sar kick on its input
 .include ip/preamp.spice
 .include ip/latch.spice
 
-* the integration of the whole-filter decks: trapezoidal with xmu 0.499, truncation tolerance 3, the configuration's reltol and rshunt
-.option method=trap trtol=3 xmu=0.499
+* the integration of the whole-filter decks: trapezoidal, truncation tolerance 3, the configuration's reltol and rshunt
+.option method=trap trtol=3
 
 xb ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 

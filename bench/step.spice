@@ -9,8 +9,8 @@ scalp step response
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration with xmu 0.499, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
-.option method=trap trtol=3 xmu=0.499
+* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
+.option method=trap trtol=3
 
 * full-scale step once calibration is done: 0.25 v at 1.08 v, 0.3 v from 1.2 v
 .param step_sign=-1

@@ -9,11 +9,9 @@ scalp offset trim
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration with xmu 0.499, truncation tolerance 3 and the configuration's reltol, under
-* which the comparator bench decides +/-1 mV right at every corner. The slight damping of xmu 0.499
-* stops the ringing of the logic nodes under plain trapezoidal steps, which had ended three slow
-* mismatch runs with "timestep too small" at phase edges
-.option method=trap trtol=3 xmu=0.499
+* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, under which the
+* comparator bench decides +/-1 mV right at every corner
+.option method=trap trtol=3
 
 * input at vcm, so vout - vcm is the offset
 vvin vins 0 {vdd/2}

@@ -137,7 +137,7 @@ At reltol 1e-3 the error allowed on the comparator's floating nodes is near a mi
 tighter truncation tolerance keeps the step size small enough around each strobe. Reltol 3e-4
 costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in which
 the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the co-simulated
-logic is present), damped by xmu 0.499 since the stops described below. The trim, step and tone
+logic is present). The trim, step and tone
 benches count their own decisions against a clear input, so a run in which the comparator misreads
 fails a row.
 
@@ -312,7 +312,14 @@ integration on nodes that carry almost no capacitance. A slight damping of the t
 cut to end just after the stop still stop at 0.5 (ngspice runs of copies of the CI decks). At 0.49 the benchmark deck took 27% more iterations a period, at 0.499 1.7% more
 (cost table below). The comparator bench under xmu 0.499 decides every input right at tt, slow
 and fast (``signoff sim signoff/scalp.toml comparator --corner tt,slow,fast``, 0 wrong and 9
-small decisions at each corner). Every trapezoidal deck now sets ``xmu=0.499``.
+small decisions at each corner).
+
+Every trapezoidal deck then set ``xmu=0.499`` for one clean-clone CI run. In it samples 3 and 12
+at -40 C went through (+0.13 and +1.06 mV) before the run was ended, but the step run at tt, which had always run through, stopped at
+2479.42 us ("trouble with node ph1", 200 ns into ph2), so the damping moves the stops rather
+than removing them. The CI run was ended there, the decks went back to plain trapezoidal
+integration, and the three samples stand in ``signoff/pending``. This was the third attempt at
+these stops, after the 4 fF latch loads and the staggered source edges above.
 
 Cost of a whole-filter period
 -----------------------------
@@ -354,7 +361,7 @@ with only the ``.option`` line changed.
      - 6.41
      - 418
      - 2004
-   * - same, run again on the current circuit
+   * - same, run again on the current circuit (as committed)
      - 5.76
      - 480
      - 2053
@@ -362,7 +369,7 @@ with only the ``.option`` line changed.
      - 7.83
      - 483
      - 2608
-   * - current circuit, trap, trtol 3, xmu 0.499 (as committed)
+   * - current circuit, trap, trtol 3, xmu 0.499
      - 5.27
      - 481
      - 2088
@@ -438,8 +445,7 @@ Crossing corners
 
 ``make crossings`` ran each block's shortest bench at five corners inside the specification's
 ranges that the sign-off corners do not reach (schematic, ``signoff sim crossings/scalp.toml``
-with two cores, in two parts, before the xmu damping described above was set in the output-stage
-deck). Every run went through. The corners are ss at 1.08 V and 105 C
+with two cores, in two parts). Every run went through. The corners are ss at 1.08 V and 105 C
 with wcs passives (ss_hot), ff at 1.08 V and 105 C with bcs (ff_hot_low), ff at 1.32 V and
 -40 C with bcs (ff_cold), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 105 C
 with wcs (ff_wcs). Where a row has two runs at a corner, the worse is shown.

@@ -87,7 +87,9 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - Input range vcm +/- 0.25 V at 1.08 V and +/- 0.3 V from 1.2 V. The OTA keeps 50 dB over
        vcm +/- 0.3 V at its output.
      - OTA bench prints the lowest gain over that output range at every corner, held by the
-       project row ``ota_gain_range``.
+       project row ``ota_gain_range``. At the crossing corners with 1.08 V and 105 C (``make
+       crossings``) it reads 33.7 and 37.5 dB, so this case is not fixed and stands in
+       ``signoff/pending``.
    * - R1
      - No row drives vout to its upper range. A small or one-sided step hides clipping.
      - medium

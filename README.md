@@ -28,12 +28,12 @@ strobed when ph2e falls.
 
 Every figure below is from the transistor schematic with estimated wire and plate loads, from
 one CI run of `signoff run signoff/scalp.toml` on a clean clone (trapezoidal integration,
-truncation tolerance 3). The step, tone and trim figures are from the CI run after the held output
-was first read against vcm before the SAR gate opens, and the output-stage, loop, noise and start-up figures are from the
-CI run before it, whose benches did not change. The integ1 core is drawn and passes DRC and LVS, but the whole-filter
-benches still simulate its schematic because the extracted core misses its drift row (see
-`signoff/pending`). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
-tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
+truncation tolerance 3). The integ1 core is drawn and passes DRC, LVS and its drift row on the
+extracted netlist (`signoff run signoff/integ1.toml`, SIGNOFF PASS in the same CI run), but the
+whole-filter benches still simulate its schematic, because the integrator bench of
+`signoff/scalp.toml` misses its drift row on the extracted core (see `signoff/pending`). One
+bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 C,
+slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -55,12 +55,13 @@ tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 1
 | logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
 | flow violations, worst hold slack | 0, 0 ns | 0, 0.099 ns (fast) | | | flow |
 
-Three of the 60 mismatch trim runs stopped in ngspice with "timestep too small" at a latch
-strobe, so the trimmed-offset row is measured on 57 samples, all within the limit. The held output
+Three of the 60 mismatch trim runs stopped in ngspice with "timestep too small" at phase
+edges, so the trimmed-offset row is measured on 57 samples, all within the limit. The held output
 is read against vcm 5 ns before the SAR gate opens, because the filter's switches kick vcm by about
 2 mV through its 1 kOhm source as ph1 falls (`doc/design_notes.rst`). The project's own rows (summing nodes, integrator drift,
 comparator decisions, output stage, switches) are in `signoff/scalp.toml`; two output-stage rows
-miss at fast. Figures in bold are over their limit. The rising-step run at slow is outside CI
+miss at fast, where copies of their decks under ngspice's Sparse solver in place of KLU meet them.
+`make crossings` results and misses are in `doc/design_notes.rst`. Figures in bold are over their limit. The rising-step run at slow is outside CI
 (`make falling`: 2.005 kHz, -0.11 dB, met). Every row that misses or is not built stands in `signoff/pending`.
 
 ## Ports

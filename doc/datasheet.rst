@@ -75,9 +75,8 @@ Performance
 
 The figures come from one CI run of ``signoff run signoff/scalp.toml`` on the schematic, with
 trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 105 C). The step, tone and trim figures are from the run after the held output
-was first read against vcm before the SAR gate opens; the others are from the run before it, whose
-benches did not change. The rows that miss or are not measured are listed in
+fast: ff, 1.32 V, 105 C), the run in which the noise deck first carried Cx and OTA3's hold gain.
+The rows that miss or are not measured are listed in
 ``signoff/pending``.
 
 .. list-table:: Results at each corner (schematic)
@@ -175,9 +174,9 @@ benches did not change. The rows that miss or are not measured are listed in
      - startup
    * - in-band noise, estimate (stretch)
      - 100 uV max
-     - 65.8
-     - 56.8
-     - 75.5
+     - 67.2
+     - 58.1
+     - 77.2
      - noise
    * - logic failures, unknown outputs, codes
      - 0, 0, 32

@@ -51,7 +51,7 @@ slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 | phase margin, OTA2 | 60 deg min | 80.9 | 83.3 | 80.1 | loop |
 | phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.3 | 85.8 | loop |
 | bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
-| in-band noise, estimate (stretch) | 100 uV max | 65.8 | 56.8 | 75.5 | noise |
+| in-band noise, estimate (stretch) | 100 uV max | 67.2 | 58.1 | 77.2 | noise |
 | logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
 | flow violations, worst hold slack | 0, 0 ns | 0, 0.099 ns (fast) | | | flow |
 

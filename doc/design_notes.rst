@@ -328,7 +328,8 @@ The benchmark deck (``make cpu``, 40 periods at tt with the input at vcm, calibr
 reads ngspice's own statistics. The iteration count is repeatable; the seconds depend on how many
 other simulations shared the 8 cores (3 to 10 during these runs). The first row is ``make cpu``
 on the first circuit; the other rows are ngspice runs of copies of the deck that ``make cpu`` wrote,
-with only the ``.option`` line changed.
+with only the ``.option`` line changed, except the xmu 0.49 row, which is ``make cpu`` itself on
+a deck that carried that option.
 
 .. list-table::
    :header-rows: 1

@@ -28,6 +28,8 @@ from pathlib import Path
 
 import numpy as np
 
+from scalp.loop import LoopError, read_loop_gain
+
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 120e3
 BAND = (10.0, 2000.0)
@@ -173,29 +175,17 @@ def read_spectrum(path):
 def read_hold_gain(path):
     """Largest closed-loop gain magnitude from OTA3's input to vout in the deck's hold loop.
 
-    The file holds frequency, real and imaginary parts. The largest value lies between the
-    fixture's corner below and the loop's roll-off above, where the gain is the capacitor ratio.
+    The file holds frequency, real and imaginary parts, as the loop bench's. The largest value lies
+    between the fixture's corner below and the loop's roll-off above, where the gain is the
+    capacitor ratio.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no hold gain")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise NoiseError(f"{path}:{number}: expected frequency, real, imaginary, got {line.strip()!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: unreadable number in {line.strip()!r}") from None
-    if len(rows) < 3:
-        raise NoiseError(f"{path}: fewer than three frequency points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: value that is not finite")
-    return float(np.max(np.hypot(data[:, 1], data[:, 2])))
+    try:
+        frequency, gain = read_loop_gain(path)
+    except LoopError as error:
+        raise NoiseError(f"hold gain: {error}") from None
+    if len(frequency) < 3:
+        raise NoiseError(f"{path}: fewer than three frequency points in the hold gain")
+    return float(np.max(np.abs(gain)))
 
 
 def check_hold_gain(measured):

@@ -23,8 +23,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 +  i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 .control
-* 74 periods
-tran 100n 616.67u
+* 50 periods
+tran 100n 416.67u
 let run = v(xdut.run)
 let cfsel = v(xdut.cfsel)
 let idd = -i(vdd)

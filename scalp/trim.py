@@ -9,7 +9,9 @@ from . import decisions, sampling, waves
 
 PRETRIM_PERIOD = 29
 DECISION_PERIODS = decisions.SEARCH_PERIODS
-TRIMMED_PERIODS = range(60, 70)
+# from period 38 the step response of h(z) is within 4.3% of final, under 0.02 mV of the
+# integrator-path part of the offset
+TRIMMED_PERIODS = range(38, 48)
 TRIM_BITS = ("trim0", "trim1", "trim2", "trim3", "trim4")
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "rstn", "caldone", "cfsel", "sar", "vout", "cmp", "vcm",
            "idd") + TRIM_BITS

@@ -4,7 +4,7 @@ import pytest
 import synthetic
 from scalp import trim
 
-PERIODS = 72
+PERIODS = 50
 
 
 RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0006, 1), 34: (0.002, 1)}
@@ -73,9 +73,9 @@ def test_no_calibration_done_fails():
 
 def test_short_record_fails():
     data = bench()
-    cut = data["time"] < 50 * synthetic.PERIOD
+    cut = data["time"] < 40 * synthetic.PERIOD
     data = {name: column[cut] for name, column in data.items()}
-    with pytest.raises(trim.TrimError, match="69 needed"):
+    with pytest.raises(trim.TrimError, match="47 needed"):
         trim.figures(data, 1.08)
 
 

@@ -321,6 +321,66 @@ than removing them. The CI run was ended there, the decks went back to plain tra
 integration, and the three samples stand in ``signoff/pending``. This was the third attempt at
 these stops, after the 4 fF latch loads and the staggered source edges above.
 
+Trim run of 50 periods
+----------------------
+
+The trimmed offset was first read over periods 60 to 69, which made each trim run 74 periods
+long, and the 60 mismatch runs took two thirds of CI. From period 38 the step response of H(z)
+is within 4.3% of its final value, and the integrator-path part of the offset is small (the
+held output moved by -0.34 to +0.16 mV between periods 2 and 28 over 16 mismatch samples at
+slow), so the offset is now read over periods 38 to 47 and the run ends after 50 periods. The
+two windows were compared once on the 74-period deck (``signoff sim signoff/scalp.toml trim
+--corner slow --samples 6 --at temp=-40`` and ``--samples 2 --at temp=105``, schematic, as
+committed before the change, both windows read from the same waveforms by ``scalp.trim``).
+Sample 3 at -40 C stopped at 124.91 us and has no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Pre-trim (mV)
+     - Periods 38 to 47 (mV)
+     - Periods 60 to 69 (mV)
+     - Difference (mV)
+   * - 1 at -40 C
+     - -2.573
+     - +0.533
+     - +0.562
+     - -0.029
+   * - 2 at -40 C
+     - +6.177
+     - +1.241
+     - +1.205
+     - +0.036
+   * - 4 at -40 C
+     - -4.149
+     - +0.819
+     - +0.797
+     - +0.022
+   * - 5 at -40 C
+     - -9.136
+     - +1.858
+     - +1.791
+     - +0.067
+   * - 6 at -40 C
+     - +0.467
+     - -0.472
+     - -0.452
+     - -0.020
+   * - 1 at 105 C
+     - +0.164
+     - +1.298
+     - +1.317
+     - -0.018
+   * - 2 at 105 C
+     - +8.027
+     - +1.090
+     - +1.084
+     - +0.007
+
+The two windows agree within 0.07 mV, against the 0.3 mV that the offset budget gives the
+unsettled integrator part.
+
 Cost of a whole-filter period
 -----------------------------
 

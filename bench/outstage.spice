@@ -41,6 +41,13 @@ xlt t0 vddb vddb 0 sg13g2_inv_1
 xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 
 .save v(vdd) v(clk) v(ph1) v(ph2e) v(run) v(cfsel) v(vout) v(sar) v(vcm) v(xo.s3) v(v2) v(vcmi) v(vret)
+.save v(xo.cfat) v(xo.cfab) v(xo.cfbt) v(xo.cfbb)
+
+* conduction and tunnelling currents of the devices on the s3 island
+.save @n.xo.xota3.xm2.nsg13_lv_pmos[ige]
+.save @n.xo.xsxfer.nsg13_lv_nmos[ise] @n.xo.xdxfer.nsg13_lv_nmos[ide] @n.xo.xdxfer.nsg13_lv_nmos[ise]
+.save @n.xo.xscfat.nsg13_lv_nmos[ide] @n.xo.xscfat.nsg13_lv_nmos[ise] @n.xo.xrcfat.nsg13_lv_nmos[ide]
+.save @n.xo.xscfbt.nsg13_lv_nmos[ide] @n.xo.xscfbt.nsg13_lv_nmos[ise] @n.xo.xrcfbt.nsg13_lv_nmos[ide]
 
 .control
 * 24 active periods and the clk edge after them
@@ -58,8 +65,34 @@ let s3 = v(xo.s3)
 let v2 = v(v2)
 let vcmi = v(vcmi)
 let vret = v(vret)
+
+* charge on the island plates, from the capacitances of the corner
+let cs3 = @c.xo.cws3[capacitance]
+foreach unit 1 2 3 4 5 6 7 8
+  let cs3 = cs3 + @c.xo.xccx{$unit}.c1[capacitance]
+end
+let cfa = 0
+let cfb = 0
+foreach unit 1 2 3 4 5 6
+  let cfa = cfa + @c.xo.xccfa{$unit}.c1[capacitance]
+  let cfb = cfb + @c.xo.xccfb{$unit}.c1[capacitance]
+end
+let cta = @c.xo.cpcfat[capacitance] + @c.xo.cwcfat[capacitance]
+let ctb = @c.xo.cpcfbt[capacitance] + @c.xo.cwcfbt[capacitance]
+let qs3 = cs3 * v(xo.s3)
+let qcfa = cta * v(xo.cfat) + cfa * (v(xo.cfat) - v(xo.cfab))
+let qcfb = ctb * v(xo.cfbt) + cfb * (v(xo.cfbt) - v(xo.cfbb))
+
+* device currents into the island nodes
+* The kit's pmos reports its terminal currents out of the device, so ota3's input gate is added
+* where the nmos currents are subtracted.
+let ileaks3 = @n.xo.xota3.xm2.nsg13_lv_pmos[ige] - @n.xo.xsxfer.nsg13_lv_nmos[ise]
+let ileaks3 = ileaks3 - @n.xo.xdxfer.nsg13_lv_nmos[ide] - @n.xo.xdxfer.nsg13_lv_nmos[ise]
+let ileaks3 = ileaks3 - @n.xo.xscfat.nsg13_lv_nmos[ise] - @n.xo.xscfbt.nsg13_lv_nmos[ise]
+let ileakcfa = -@n.xo.xscfat.nsg13_lv_nmos[ide] - @n.xo.xrcfat.nsg13_lv_nmos[ide]
+let ileakcfb = -@n.xo.xscfbt.nsg13_lv_nmos[ide] - @n.xo.xrcfbt.nsg13_lv_nmos[ide]
 set wr_singlescale
 set wr_vecnames
-wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi vret
+wrdata outstage.dat vdd clk ph1 ph2e run cfsel vout sar vcm s3 v2 vcmi vret qs3 qcfa qcfb ileaks3 ileakcfa ileakcfb
 .endc
 .end

@@ -35,7 +35,13 @@ rib vddb ibias 100meg
 vsrn srn 0 pulse(0 {vdd} 19.5n 1n 1n {per/2-51n} {per})
 xisr sarrst srn vddb 0 sg13g2_inv_1
 xiph1b ph1_b ph1 vddb 0 sg13g2_inv_1
-xns vout ph1 sar 0 sg13_lv_nmos w=4u l=0.13u
-xps vout ph1_b sar vddb sg13_lv_pmos w=8u l=0.13u
+* The gate opens with its channel charge split between vout and the load, so half-width dummies on
+* the load side, switched the other way, take back the load's half and cancel the gate overlaps.
+* At 2u and 4u (pmos twice the nmos for an even on resistance over the signal range) the gate
+* carries half the first gate's charge and still settles the load well inside ph1.
+xns vout ph1 sar 0 sg13_lv_nmos w=2u l=0.13u
+xps vout ph1_b sar vddb sg13_lv_pmos w=4u l=0.13u
+xnsd sar ph1_b sar 0 sg13_lv_nmos w=1u l=0.13u
+xpsd sar ph1 sar vddb sg13_lv_pmos w=2u l=0.13u
 xnr sar sarrst 0 0 sg13_lv_nmos w=2u l=0.13u
 xcsar sar 0 cap_cmim w=36.5u l=36.5u

@@ -7,13 +7,19 @@ import numpy as np
 
 from . import sampling, trim, waves
 
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2", "vcmi", "vret")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "cfsel", "vout", "sar", "vcm", "s3", "v2", "vcmi", "vret",
+           "qs3", "qcfa", "qcfb", "ileaks3", "ileakcfa", "ileakcfb")
 SEGMENTS = {"first": range(1, 9), "second": range(9, 17), "zero": range(17, 25)}
 # offsets from the last six zero-input periods, three on each feedback capacitor
 OFFSET_PERIODS = range(19, 25)
 SETTLE_WINDOW = 1e-6
 # vout is read this long before the sar load's gate opens, clear of the gate's own charge
 GATE_LEAD = 10e-9
+# period 1 follows the release from reset, where s3 settles by millivolts and the charge of
+# ota3's input gate, which the island charge leaves out, is tens of picoamps over a hold
+ISLAND_PERIODS = range(2, 25)
+# each hold is taken from just before ph1 rises to just before it falls
+ISLAND_LEAD = 5e-9
 
 
 class OutstageError(ValueError):
@@ -49,6 +55,33 @@ def strobe_outputs(data, vdd, starts, periods, name="vout"):
     return np.array(values), np.array(changes)
 
 
+def island_balance(data, vdd, starts, periods=ISLAND_PERIODS):
+    """Charge gained by the held s3 island over each ph1, less the device currents into it,
+    as a mean current per hold; the island is s3 with the top plate of the Cf that cfsel holds."""
+    rises = sampling.edges(data, "ph1", "rise", vdd, after=starts[0] - 1e-9)
+    falls = sampling.edges(data, "ph1", "fall", vdd, after=starts[0] - 1e-9)
+    time = data["time"]
+    balances, leaks = [], []
+    for period in periods:
+        if starts.size <= period:
+            raise OutstageError(f"{starts.size} period starts, {period + 1} needed")
+        low, high = starts[period - 1], starts[period]
+        rise = rises[(rises > low) & (rises < high)]
+        fall = falls[(falls > low) & (falls < high)]
+        if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+            raise OutstageError(f"period {period} holds no single ph1 pulse")
+        begin, end = rise[0] - ISLAND_LEAD, fall[0] - ISLAND_LEAD
+        held = "cfb" if sampling.level(data, "cfsel", [0.5 * (begin + end)], vdd)[0] else "cfa"
+        charge = sampling.sample(data, "qs3", [begin, end]) + sampling.sample(data, f"q{held}", [begin, end])
+        inside = (time > begin) & (time < end)
+        times = np.concatenate([[begin], time[inside], [end]])
+        current = np.interp(times, time, data["ileaks3"] + data[f"ileak{held}"])
+        leak = np.trapezoid(current, times) / (end - begin)
+        balances.append((charge[1] - charge[0]) / (end - begin) - leak)
+        leaks.append(leak)
+    return np.array(balances), np.array(leaks)
+
+
 def figures(data, vdd):
     starts = period_starts(data, vdd)
     values = {"s3_min_v": sampling.active_min(data, "s3", vdd)}
@@ -63,6 +96,12 @@ def figures(data, vdd):
         _, drift = strobe_outputs(data, vdd, starts, periods, name="vcmi")
         values[f"vcmi_drift_{name}_mv"] = float(np.max(np.abs(drift[1:]))) * 1e3
     values["settle_full_mv"] = max(values["settle_first_mv"], values["settle_second_mv"])
+
+    balances, leaks = island_balance(data, vdd, starts)
+    for period, balance in zip(ISLAND_PERIODS, balances):
+        values[f"island{period}_balance_pa"] = balance * 1e12
+    values["island_balance_max_pa"] = float(np.max(np.abs(balances))) * 1e12
+    values["island_leak_max_pa"] = float(np.max(np.abs(leaks))) * 1e12
 
     edges = sampling.periods(data, vdd)
     if edges.size < max(OFFSET_PERIODS):

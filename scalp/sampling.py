@@ -51,6 +51,25 @@ def held_output(data, edges):
     return sample(data, "sar", edges + SAR_DELAY) - sample(data, "vcm", edges - VCM_LEAD)
 
 
+# the gate's own edge reaches vout within the nanosecond before the ph1 crossing (a 0.14 mV dip
+# at tt with the first load), so the output that the load samples is read just ahead of it
+OPEN_LEAD = 2e-9
+
+
+def sampled_output(data, edges):
+    """vout minus vcm as the SAR load's gate opens at each edge: vout OPEN_LEAD and vcm VCM_LEAD
+    before the edge."""
+    edges = np.asarray(edges)
+    return sample(data, "vout", edges - OPEN_LEAD) - sample(data, "vcm", edges - VCM_LEAD)
+
+
+def pedestal(data, edges):
+    """The SAR load's own step: its held sample SAR_DELAY after the gate opens, less vout as the
+    gate opens."""
+    edges = np.asarray(edges)
+    return sample(data, "sar", edges + SAR_DELAY) - sample(data, "vout", edges - OPEN_LEAD)
+
+
 def drive_and_output(data, vdd):
     """Input as sampled at each ph1e fall and output as held at each ph1 fall, per active period."""
     edges = periods(data, vdd)

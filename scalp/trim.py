@@ -72,7 +72,8 @@ def figures(data, vdd):
     last = max(TRIMMED_PERIODS)
     if edges.size < last:
         raise TrimError(f"{edges.size} active periods, {last} needed")
-    offsets = sampling.held_output(data, edges)
+    offsets = sampling.sampled_output(data, edges)
+    pedestals = sampling.pedestal(data, edges)
     codes = sampling.code(data, TRIM_BITS, edges, vdd)
     holders = sampling.level(data, "cfsel", edges, vdd)
 
@@ -86,6 +87,7 @@ def figures(data, vdd):
         "offset_cfb_mv": cfb * 1e3,
         "offset_cf_diff_mv": (cfa - cfb) * 1e3,
         "offset_trimmed_mv": larger(cfa, cfb) * 1e3,
+        "sar_pedestal_mv": float(np.mean(pedestals[trimmed])) * 1e3,
         "final_code": float(codes[last - 1]),
     })
 

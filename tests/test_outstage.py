@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from scalp import outstage
+from scalp import outstage, waves
 
 VDD = 1.2
 PERIODS = 26
@@ -37,6 +37,23 @@ def bench(cfa=0.002, cfb=-0.001, dips=None, settle=0.0, held_shift=0.0):
         at = (active_period + 2 + 0.6) * synthetic.PERIOD
         s3[np.argmin(np.abs(time - at))] = value
     data["s3"] = s3
+    island(data)
+    return data
+
+
+def island(data, ramp=20e-12, leak_s3=5e-12, leak_cfa=3e-12, leak_cfb=3e-12, steps=None):
+    """Island charges rising at ramp amperes with constant device currents, and a charge step of
+    steps[p] coulombs on the held plate halfway through ph1 of active period p."""
+    time = data["time"]
+    data["qs3"] = 0.4e-12 + ramp * time
+    for name in ("qcfa", "qcfb"):
+        data[name] = np.full(time.shape, 0.1e-12)
+    for period, step in (steps or {}).items():
+        name = "qcfb" if period % 2 else "qcfa"
+        data[name] = data[name] + np.where(time > (period + 2 + 0.25) * synthetic.PERIOD, step, 0.0)
+    data["ileaks3"] = np.full(time.shape, leak_s3)
+    data["ileakcfa"] = np.full(time.shape, leak_cfa)
+    data["ileakcfb"] = np.full(time.shape, leak_cfb)
     return data
 
 
@@ -91,4 +108,43 @@ def test_short_run_fails():
     cut = data["time"] < 20 * synthetic.PERIOD
     data = {name: column[cut] for name, column in data.items()}
     with pytest.raises(outstage.OutstageError, match="needed"):
+        outstage.figures(data, VDD)
+
+
+def test_island_balance_is_the_charge_not_carried_by_the_devices():
+    values = outstage.figures(bench(), VDD)
+    for period in outstage.ISLAND_PERIODS:
+        assert values[f"island{period}_balance_pa"] == pytest.approx(12.0)
+    assert values["island_balance_max_pa"] == pytest.approx(12.0)
+    assert values["island_leak_max_pa"] == pytest.approx(8.0)
+
+
+def test_island_takes_the_plate_of_the_holding_capacitor():
+    # odd periods are held by cfb
+    values = outstage.figures(island(bench(), leak_cfa=0.0, leak_cfb=30e-12), VDD)
+    assert values["island3_balance_pa"] == pytest.approx(-15.0)
+    assert values["island4_balance_pa"] == pytest.approx(15.0)
+    assert values["island_balance_max_pa"] == pytest.approx(15.0)
+    assert values["island_leak_max_pa"] == pytest.approx(35.0)
+
+
+def test_island_charge_lost_in_one_hold_in_both_orders():
+    hold = synthetic.PERIOD / 2 - 100e-9
+    for steps in ({6: -0.4e-15, 11: 0.2e-15}, {6: 0.2e-15, 11: -0.4e-15}):
+        values = outstage.figures(island(bench(), ramp=8e-12, steps=steps), VDD)
+        for period, step in steps.items():
+            assert values[f"island{period}_balance_pa"] == pytest.approx(step / hold * 1e12, rel=0.03)
+        assert values["island7_balance_pa"] == pytest.approx(0.0, abs=1e-6)
+        assert values["island_balance_max_pa"] == pytest.approx(0.4e-15 / hold * 1e12, rel=0.03)
+
+
+def test_missing_island_column_fails(tmp_path):
+    data = bench()
+    data["vret"] = np.full(data["time"].shape, 0.3)
+    waves.read(synthetic.write(tmp_path / "whole.dat", data), outstage.COLUMNS)
+    del data["ileakcfb"]
+    path = synthetic.write(tmp_path / "outstage.dat", data)
+    with pytest.raises(waves.WaveError, match="ileakcfb"):
+        waves.read(path, outstage.COLUMNS)
+    with pytest.raises(KeyError):
         outstage.figures(data, VDD)

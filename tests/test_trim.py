@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from scalp import trim
+from scalp import trim, waves
 
 PERIODS = 50
 
@@ -10,7 +10,7 @@ PERIODS = 50
 RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0006, 1), 34: (0.002, 1)}
 
 
-def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=30e-6, search=RIGHT):
+def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=30e-6, search=RIGHT, pedestal=0.0):
     count = PERIODS
     period = np.arange(1, count + 1)
     holders = (period % 2).astype(float)
@@ -18,14 +18,15 @@ def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=3
     vout[period - 1 == 29 - 1] = pretrim
     codes = np.where(period >= 35, code, 0)
     codes[(period >= 30) & (period < 35)] = np.arange(5) - 2
-    values = {"vout": vout, "cfsel": holders, "caldone": (period >= done_period).astype(float),
+    values = {"vout": vout + pedestal, "cfsel": holders, "caldone": (period >= done_period).astype(float),
               "idd": np.full(count, idd)}
     for bit in range(5):
         values[f"trim{bit}"] = ((codes & 31) >> bit) & 1
     data = synthetic.transient(values)
     for name in ("cfsel", "caldone") + trim.TRIM_BITS:
         data[name] = data[name] * 1.08
-    return synthetic.strobed(data, *synthetic.decision_inputs(count, search))
+    data = synthetic.strobed(data, *synthetic.decision_inputs(count, search))
+    return synthetic.sampled(data, vout + pedestal, pedestal)
 
 
 def test_figures():
@@ -38,6 +39,34 @@ def test_figures():
     assert values["final_code"] == -6
     assert [values[f"decision{period}_code"] for period in range(30, 35)] == [-2, -1, 0, 1, 2]
     assert values["idd_ua"] == pytest.approx(30.0)
+
+
+def test_offsets_on_vout_with_the_pedestal_apart():
+    for pedestal in (0.0008, -0.0011):
+        values = trim.figures(bench(pedestal=pedestal), 1.08)
+        assert values["sar_pedestal_mv"] == pytest.approx(pedestal * 1e3)
+        assert values["offset_pretrim_mv"] == pytest.approx(12.0)
+        assert values["offset_cfa_mv"] == pytest.approx(1.5)
+        assert values["offset_cfb_mv"] == pytest.approx(-0.5)
+        assert values["offset_trimmed_mv"] == pytest.approx(1.5)
+
+
+def test_offsets_do_not_read_the_sar_sample():
+    data = bench()
+    data["sar"] = np.where(data["sar"] > 0.1, data["sar"] + 0.002, data["sar"])
+    values = trim.figures(data, 1.08)
+    assert values["offset_cfa_mv"] == pytest.approx(1.5)
+    assert values["sar_pedestal_mv"] == pytest.approx(2.0)
+
+
+def test_missing_vout_fails(tmp_path):
+    data = bench()
+    del data["vout"]
+    path = synthetic.write(tmp_path / "trim.dat", data)
+    with pytest.raises(waves.WaveError, match="vout"):
+        waves.read(path, trim.COLUMNS)
+    with pytest.raises(KeyError):
+        trim.figures(data, 1.08)
 
 
 def test_worst_capacitor_in_both_orders():

@@ -89,6 +89,18 @@ def strobed(data, inputs, decided, vdd=1.08, keep_vout=False):
     return data
 
 
+def sampled(data, held, pedestal=0.0, vdd=1.08, reset_periods=3):
+    """Write vout through each ph1 and the SAR load's hold as held[p - 1] - pedestal above vcm,
+    so the load's sample stands pedestal above vout at the opening."""
+    time = data["time"]
+    held = np.asarray(held, dtype=float)
+    index = np.floor(time / PERIOD).astype(int) - reset_periods
+    inside = (index >= 0) & (index < held.size) & (square(time, 50e-9, PERIOD / 2 - 30e-9, vdd) > 0)
+    vout = data["vout"] if "vout" in data else np.full(time.shape, vdd / 2.0)
+    data["vout"] = np.where(inside, vdd / 2.0 + held[np.clip(index, 0, held.size - 1)] - pedestal, vout)
+    return data
+
+
 def decision_inputs(count, values):
     inputs = np.zeros(count)
     decided = np.zeros(count)

@@ -15,8 +15,8 @@ OFFSET_PERIODS = range(19, 25)
 SETTLE_WINDOW = 1e-6
 # vout is read this long before the sar load's gate opens, clear of the gate's own charge
 GATE_LEAD = 10e-9
-# period 1 follows the release from reset, where s3 settles by millivolts and the charge of
-# ota3's input gate, which the island charge leaves out, is tens of picoamps over a hold
+# In period 1, just after the release from reset, s3 still settles by millivolts, and the charge
+# of ota3's input gate, which the island charge leaves out, then moves the balance by about 100 pA.
 ISLAND_PERIODS = range(2, 25)
 # each hold is taken from just before ph1 rises to just before it falls
 ISLAND_LEAD = 5e-9

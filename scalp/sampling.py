@@ -51,8 +51,8 @@ def held_output(data, edges):
     return sample(data, "sar", edges + SAR_DELAY) - sample(data, "vcm", edges - VCM_LEAD)
 
 
-# the gate's own edge reaches vout within the nanosecond before the ph1 crossing (a 0.14 mV dip
-# at tt with the first load), so the output that the load samples is read just ahead of it
+# the gate's own edge reaches vout in the last nanosecond before the ph1 crossing, so the output
+# that the load samples is read just ahead of it
 OPEN_LEAD = 2e-9
 
 

@@ -24,6 +24,9 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 * 40 periods, reset and calibration included
 tran 100n 333.333u
 echo periods = 40
+
+* cpu time of this ngspice process, read from /proc, because rusage here prints wall time
+shell env PYTHONPATH=$ROOT python3 -m scalp.cpu --times
 rusage all
 .endc
 .end

@@ -105,3 +105,25 @@ def write(path, data):
         stream.write(" ".join(f"{name:>16}" for name in names) + "\n")
         np.savetxt(stream, table, fmt="%.9e")
     return path
+
+
+def cpu_log(periods=40, user=181.5, system=3.7, elapsed=290.2, points=19200, rejected=3000,
+            iterations=82120):
+    """Log of a cost run, in the lines that ngspice and the process-time probe print."""
+    return "\n".join([
+        f"periods = {periods}",
+        f"ngspice_user_s = {user:.2f}",
+        f"ngspice_system_s = {system:.2f}",
+        "Total elapsed time (seconds) = 291.004 ",
+        f"Transient iterations = {iterations}",
+        f"Transient timepoints = {points}",
+        f"Accepted timepoints = {points - rejected}",
+        f"Rejected timepoints = {rejected}",
+        f"Total analysis time (seconds) = {elapsed}",
+        "",
+    ])
+
+
+def process_status(pid, name, parent, user_ticks, system_ticks):
+    """One line of /proc/PID/stat, fields in the kernel's order up to the child times."""
+    return f"{pid} ({name}) R {parent} {pid} {parent} 0 -1 4194304 2310 0 0 0 {user_ticks} {system_ticks} 0 0 20 0 1 0\n"

@@ -33,9 +33,10 @@ signoff: rtl layout
 gmid:
 	$(PYTHON) -m scalp.gmid
 
-# cost of a whole-filter period at tt, a benchmark outside CI
+# cost of a whole-filter period, a benchmark outside CI (make cpu CPU_CORNER=slow for another corner)
+CPU_CORNER ?= tt
 cpu: rtl
-	$(SIGNOFF) sim crossings/scalp.toml cpu --corner tt --out build/cpu
+	$(SIGNOFF) sim crossings/scalp.toml cpu --corner $(CPU_CORNER) --out build/cpu_$(CPU_CORNER)
 
 # rising input step at the slow corner, held to the same f3db and dc gain limits, outside CI
 falling: rtl

@@ -7,13 +7,10 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * clk and phases, each from a kit inverter fed by a 1 ns edge
-* clk rises 4 ns after ph2 falls and falls 4 ns after ph1 falls, so each clk edge falls in the
-* cluster of time steps that a phase edge has already opened. No two sources break at the same
-* instant: ngspice stopped with "timestep too small" exactly where ph2 and ph2e began their ramps
-* together, so each early phase leads by 0.5 ns and the sar reset keeps 2 ns from clk.
-* clk starts high: started low with its first edge a rise, the co-simulated logic's falling-edge
-* flops never switched, with no message in the log
-vclkn clkn 0 pulse(0 {vdd} {per/2-46.5n} 1n 1n {per/2-1n} {per})
+* clk switches with the sar reset, 20 ns into each gap, so the two share one cluster of time steps.
+* No two sources break at the same instant: ngspice stopped with "timestep too small" exactly
+* where ph2 and ph2e began their ramps together, so clk and each early phase lead by 0.5 ns
+vclkn clkn 0 pulse({vdd} 0 19.0n 1n 1n {per/2-51n} {per})
 vph1n ph1n 0 pulse({vdd} 0 49.5n 1n 1n {per/2-101n} {per})
 vph1en ph1en 0 pulse({vdd} 0 49.0n 1n 1n {per/2-140.5n} {per})
 vph2n ph2n 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-101n} {per})
@@ -34,10 +31,8 @@ rvcm vcms vcm 1k
 ib vddb ibias dc 1u
 rib vddb ibias 100meg
 
-* sar load, closed while ph1 is high and reset to vss inside ph2, from 4 ns after ph2 rises to
-* 2 ns after it falls, so the sample held after the ph1 fall stays until ph2 and the load is
-* empty again at the next ph1
-vsrn srn 0 pulse({vdd} 0 {per/2+53.5n} 1n 1n {per/2-103n} {per})
+* sar load, closed while ph1 is high and reset to vss from 20 ns after it opens
+vsrn srn 0 pulse(0 {vdd} 19.5n 1n 1n {per/2-51n} {per})
 xisr sarrst srn vddb 0 sg13g2_inv_1
 xiph1b ph1_b ph1 vddb 0 sg13g2_inv_1
 xns vout ph1 sar 0 sg13_lv_nmos w=4u l=0.13u

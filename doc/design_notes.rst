@@ -175,17 +175,52 @@ half-width dummy on s3, and the two now read within 0.5 to 1 mV, most of which i
 own SAR-load gate. The tunnelling and this charge were also behind the first fast trim run's
 +3.93 mV trimmed offset, where the comparator and the SAR load read 3 to 5 mV apart.
 
-At fast the Cf offset difference and the hold change still miss, by more with the first segment
+At fast the Cf offset difference and the hold change missed, by more with the first segment
 of negative sign (1.24 and 2.05 mV) than positive (0.59 and 1.38 mV), so both rows now run both
-signs. Periods held by Cfb repeat within 1 uV, while in periods held by Cfa vout ramps by 0.8 to
-1.1 mV/us through ph2 and ph1, about 1 nA leaving the s3 island, and the strobe values scatter
-from 7.6 to 12.4 mV. Neither reltol 1e-4, gear nor xmu 0.3 removes it, and 0 V probes on every
-device terminal of s3 do, which points at the solution rather than the circuit. The same fast
-decks under ngspice's Sparse solver in place of KLU read 0.23 and 0.12 mV with either sign
-(copies of the decks with only the ``.option`` line changed). vcmi - vret is 2.65 mV in every period on
-both capacitors, so it adds to the common offset, which the trim removes, and does not split
-them. The decks still run KLU until the cost of Sparse and the comparator bench under it are
-measured.
+signs. Periods held by Cfb repeated within 1 uV, while in periods held by Cfa vout ramped by 0.8
+to 1.1 mV/us through ph2 and ph1, about 1 nA leaving the s3 island. Neither reltol 1e-4, gear
+nor xmu 0.3 removed it, and 0 V probes on every device terminal of s3 did, which pointed at the
+solution rather than the circuit. The cause was ngspice's KLU solver, which broke the charge
+balance of the floating island with no warning in the log.
+
+Every configuration now runs the Sparse solver. The outstage bench compares the island's charge
+change over each ph1 hold, taken from the plate voltages and the corner's capacitances, with the
+DC terminal currents that the kit's PSP models report for the devices on the island (note that
+the kit's pmos reports its terminal currents out of the device). Under Sparse the two agree
+within 8 to 13 pA in every hold at tt, slow and fast, which is the shunt conductance at the
+island's nodes and OTA3's gate charge, neither counted. A copy of the fast deck with ``klu`` in
+the options read up to 362 pA in single Cfa holds, and the project row
+``output_island_balance`` (40 pA) fails it. Under Sparse the Cf offset difference reads 0.15 to
+0.19 mV at tt, 0.06 mV at slow and 0.23 mV at fast, and the hold change 0.003, 0.06 and 0.20 mV
+(``signoff sim signoff/scalp.toml outstage --corner C --at sign=1,-1``, schematic, with the
+SAR-load gate below). vcmi - vret is 2.65 mV in every period on both capacitors, so it adds to
+the common offset, which the trim removes, and does not split them.
+
+SAR-load pedestal
+-----------------
+
+The bench's SAR load first sat behind a 4u nmos and 8u pmos gate, whose channel charge added
++0.8 to +1.1 mV to the held sample when the gate opened, and the trimmed offset was read on that
+sample. The gate is now 2u and 4u with half-width dummies on the load side, as an ADC's sampling
+switch would be balanced, and its pedestal is +0.04, +0.01 and -0.02 mV at tt, slow and fast in
+the outstage bench. The trimmed offset is the filter's own output, vout 2 ns before the ph1 fall
+against vcm 5 ns before it, and the trim bench prints the load's pedestal beside it
+(``sar_pedestal_mv``). In the trim bench at slow the pedestal reads +0.32 mV, because the slow
+gate lags the fall of vout described next. The step, tone and output-stage figures keep the SAR
+sample, which the ADC converts: f3db, DC gain and attenuation are ratios, the pedestal varies by
+under 0.03 mV over vcm +/- 0.3 V, and the Cf difference is taken on the same load.
+
+vout falls by 0.5 mV at tt, 0.4 mV at slow and 0.9 mV at fast between the strobe and the
+sampling instant, almost all of it in the 40 ns after ph1e falls, where vcmi steps by about
+-2.6 mV and stays about 2 mV low, and OTA3 follows it. The ADC therefore samples vout below what
+the comparator judged. The trimmed offset carries this step and is measured with it, and no row
+holds the step itself yet.
+
+The half step was measured against the whole step at the final code (``signoff sim
+signoff/scalp.toml trim --corner C --samples 0``): 1.04 to 1.08 mV against 1.107 mV at tt,
+0.97 to 0.99 against 0.99 mV at slow and 1.19 to 1.23 against 1.22 mV at fast, read to about
+0.03 mV because the integrator part still drifts across those periods. The DAC gives exactly
+half a unit's swing, so it was left unchanged.
 
 Stops at coinciding source edges
 --------------------------------

@@ -30,7 +30,7 @@ vcmp cmpn 0 pwl(0 {vdd}
 + {36.5*per-88n} 0 {36.5*per-87n} {vdd})
 xicmp cmp cmpn vdd 0 sg13g2_inv_1
 
-xdut clk rst_n cmp run selp seln cfsel trim0 trim1 trim2 trim3 trim4 half cal cal_done vdd 0 scalp_logic
+xdut clk rst_n cmp run selp seln cfsel trim0 trim1 trim2 trim3 trim4 half cal cal_done decide vdd 0 scalp_logic
 
 * next-stage gate loads
 xl0 l0 run vdd 0 sg13g2_inv_1
@@ -45,9 +45,11 @@ xl8 l8 trim4 vdd 0 sg13g2_inv_1
 xl9 l9 half vdd 0 sg13g2_inv_1
 xl10 l10 cal vdd 0 sg13g2_inv_1
 xl11 l11 cal_done vdd 0 sg13g2_inv_1
+* the comparator's enable latch, gated by ph2 here because the bench has no ph2e
+xl12 l12 decide ph2 vdd 0 sg13g2_dlhq_1
 
 .save v(clk) v(ph1) v(ph2) v(rst_n) v(cmp) v(run) v(selp) v(seln) v(cfsel) v(half) v(cal) v(cal_done)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(decide)
 
 .control
 tran 100n 333.34u
@@ -126,6 +128,24 @@ echo "selp_edges_in_ph1 = $&selp_edges_in_ph1"
 echo "seln_edges_in_ph2 = $&seln_edges_in_ph2"
 echo "cfsel_edges_in_ph2 = $&cfsel_edges_in_ph2"
 echo "trim_edges_outside_gap = $&trim_edges_outside_gap"
+
+* strobe enable, changing only in the gap before ph1 and high at the end of ph2 in periods 30 to 34
+let outside = ((v(ph1) gt vh) + (v(ph2) gt vh) + (v(clk) lt vh)) gt 0
+let wdecide = abs(deriv(v(decide))) * outside
+meas tran vdecide integ wdecide from=1.2*per
+let decide_edges_outside_gap = vdecide / (2 * vh)
+echo "decide_edges_outside_gap = $&decide_edges_outside_gap"
+let decide_periods = 0
+let k = 28
+while k le 36
+  let at = (k + 3) * per - 100n
+  meas tran dk find v(decide) at=$&at
+  let high = dk gt vh
+  echo "decide_p$&k = $&high"
+  let decide_periods = decide_periods + high
+  let k = k + 1
+end
+echo "decide_periods = $&decide_periods"
 
 * each select alternates between active periods 10 and 11
 meas tran sp10 find v(selp) at=12.25*per

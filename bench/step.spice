@@ -21,7 +21,7 @@ rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(vin) v(vcm) v(xdut.run) v(xdut.selp) v(xdut.seln)
+.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(xdut.xla.stb) v(vin) v(vcm) v(xdut.run) v(xdut.selp) v(xdut.seln)
 +  v(xdut.xo.s3) v(xdut.xi2.ap0l) v(xdut.xi2.ap0r) v(xdut.xi2.ap1l) v(xdut.xi2.ap1r)
 +  v(xdut.xi2.an0l) v(xdut.xi2.an0r) v(xdut.xi2.an1l) v(xdut.xi2.an1r)
 
@@ -44,11 +44,12 @@ let ph2 = v(ph2)
 let ph2e = v(ph2e)
 let vout = v(vout)
 let cmp = v(xdut.cmp)
+let stb = v(xdut.xla.stb)
 let sar = v(sar)
 let vin = v(vin)
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat vdd clk ph1 ph1e ph2 ph2e run selp seln sar vout cmp vin vcm s3 ap0 ap1 an0 an1
+wrdata step.dat vdd clk ph1 ph1e ph2 ph2e run selp seln sar vout cmp stb vin vcm s3 ap0 ap1 an0 an1
 .endc
 .end

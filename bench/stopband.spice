@@ -18,7 +18,7 @@ rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
+.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(xdut.xla.stb) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
 
 .control
 * 154 periods
@@ -32,11 +32,12 @@ let clk = v(clk)
 let ph2e = v(ph2e)
 let vout = v(vout)
 let cmp = v(xdut.cmp)
+let stb = v(xdut.xla.stb)
 let sar = v(sar)
 let vin = v(vin)
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata stopband.dat vdd clk ph1 ph1e ph2e run sar vout cmp vin vcm s3
+wrdata stopband.dat vdd clk ph1 ph1e ph2e run sar vout cmp stb vin vcm s3
 .endc
 .end

@@ -19,7 +19,7 @@ rvin vins vin 1k
 
 xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 trim3 trim4 vdd 0 scalp
 
-.save v(vdd) v(clk) v(ph1) v(ph2e) v(rstn) v(caldone) v(sar) v(vout) v(xdut.cmp) v(vcm) v(xdut.run) v(xdut.cfsel)
+.save v(vdd) v(clk) v(ph1) v(ph2e) v(rstn) v(caldone) v(sar) v(vout) v(xdut.cmp) v(xdut.xla.stb) v(xdut.xla.o1) v(xdut.xla.o2) v(vcm) v(xdut.run) v(xdut.cfsel)
 +  i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 .control
@@ -37,6 +37,9 @@ let caldone = v(caldone)
 let sar = v(sar)
 let vout = v(vout)
 let cmp = v(xdut.cmp)
+let stb = v(xdut.xla.stb)
+let o1 = v(xdut.xla.o1)
+let o2 = v(xdut.xla.o2)
 let vcm = v(vcm)
 let trim0 = v(trim0)
 let trim1 = v(trim1)
@@ -45,6 +48,6 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 set wr_singlescale
 set wr_vecnames
-wrdata trim.dat vdd clk ph1 ph2e run rstn caldone cfsel sar vout cmp vcm idd trim0 trim1 trim2 trim3 trim4
+wrdata trim.dat vdd clk ph1 ph2e run rstn caldone cfsel sar vout cmp stb o1 o2 vcm idd trim0 trim1 trim2 trim3 trim4
 .endc
 .end

@@ -28,13 +28,16 @@ xo v2 vout vcm vcmi vret xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cf
 +  vbp vcp vcn vbn vdd vss outstage
 xd xfer trim0 trim1 trim2 trim3 trim4 half p2 vcm vdd vss trimdac
 
-* comparator, on only while calibrating: auto-zeroed on vcm in ph1, vout in ph2, strobed when ph2e falls
+* comparator, on only while calibrating: auto-zeroed on vcm in ph1, vout in ph2
+* strobed when ph2e falls in the five decision periods only
 * cmp is high when vout is above vcm
 xpa vout vcm pao pan ph1 ph1e ph2 cal vbn vdd vss preamp
-xla pao pan ph2e cal cmp vdd vss latch
+xla pao pan ph2e decide cmp vdd vss latch
+* est. wire, logic to latch
+cwdec decide vss 5f
 * est. wire, comparator to logic
 cwcmp cmp vss 5f
 
 * calibration logic
-xl clk rst_n cmp run selp seln cfsel trim0 trim1 trim2 trim3 trim4 half cal cal_done vdd vss scalp_logic
+xl clk rst_n cmp run selp seln cfsel trim0 trim1 trim2 trim3 trim4 half cal cal_done decide vdd vss scalp_logic
 .ends scalp

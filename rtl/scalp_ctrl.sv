@@ -11,7 +11,8 @@ module scalp_ctrl (
     output logic [4:0] trim,
     output logic       half,
     output logic       cal,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       decide
 );
 
     localparam int FIRST_DECISION = 30;
@@ -46,6 +47,14 @@ module scalp_ctrl (
             selp <= 1'b0;
         else if (run)
             selp <= ~selp;
+
+    // strobe enable, high through the decision periods
+    // it is registered one edge ahead of period, so it changes only on clk rising and never glitches
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            decide <= 1'b0;
+        else
+            decide <= sync && period >= FIRST_DECISION - 1 && period < LAST_DECISION;
 
     // the latch is strobed when ph2e falls, so the decision of period p is taken here at the
     // start of period p + 1 and acts from the ph2 of that period

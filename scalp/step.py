@@ -10,7 +10,7 @@ from . import decisions, fit, sampling, waves
 RATE = 120e3
 FIT_PERIODS = 300
 BEFORE = 5
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2", "ph2e", "run", "selp", "seln", "sar", "vout", "cmp",
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2", "ph2e", "run", "selp", "seln", "sar", "vout", "cmp", "stb",
            "vin", "vcm", "s3", "ap0", "ap1", "an0", "an1")
 
 

@@ -10,7 +10,7 @@ from . import decisions, sampling, waves
 RATE = 120e3
 TONE = 20e3
 SETTLE_PERIODS = 100
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2e", "run", "sar", "vout", "cmp", "vin", "vcm", "s3")
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2e", "run", "sar", "vout", "cmp", "stb", "vin", "vcm", "s3")
 
 
 class ToneError(ValueError):

@@ -13,8 +13,8 @@ DECISION_PERIODS = decisions.SEARCH_PERIODS
 # integrator-path part of the offset
 TRIMMED_PERIODS = range(38, 48)
 TRIM_BITS = ("trim0", "trim1", "trim2", "trim3", "trim4")
-COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "rstn", "caldone", "cfsel", "sar", "vout", "cmp", "vcm",
-           "idd") + TRIM_BITS
+COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "rstn", "caldone", "cfsel", "sar", "vout", "cmp", "stb",
+           "vcm", "idd") + TRIM_BITS
 
 
 class TrimError(ValueError):
@@ -54,11 +54,19 @@ def mean_current(data, start, stop):
     return float(np.trapezoid(data["idd"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def strobe_counts(data, vdd):
+    """Latch strobes of the whole run, and those that no ph2e fall gave."""
+    return {
+        "strobes": float(decisions.strobe_rises(data, vdd).size),
+        "off_edge_strobes": float(decisions.off_edge(data, vdd)),
+    }
+
+
 def search(data, vdd):
-    """vout - vcm at the strobe of each decision period, the trial code there and the decision."""
+    """vout - vcm before the strobe of each decision period, the trial code there and the decision."""
+    values = strobe_counts(data, vdd)
     strobe, inputs, decided = decisions.search(data, vdd, DECISION_PERIODS)
     codes = sampling.code(data, TRIM_BITS, strobe, vdd)
-    values = {}
     for period, value, code, high in zip(DECISION_PERIODS, inputs, codes, decided):
         values[f"decision{period}_vout_mv"] = value * 1e3
         values[f"decision{period}_code"] = float(code)

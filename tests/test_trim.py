@@ -7,7 +7,7 @@ from scalp import trim
 PERIODS = 50
 
 
-RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0006, 1), 34: (0.002, 1)}
+RIGHT = {30: (0.005, 1), 31: (-0.003, 0), 32: (0.0004, 0), 33: (-0.0004, 1), 34: (0.002, 1)}
 
 
 def bench(cfa=0.0015, cfb=-0.0005, pretrim=0.012, done_period=35, code=-6, idd=30e-6, search=RIGHT):
@@ -82,7 +82,7 @@ def test_short_record_fails():
 def test_decisions_at_the_strobe():
     values = trim.figures(bench(), 1.08)
     assert [values[f"decision{period}_vout_mv"] for period in range(30, 35)] == pytest.approx(
-        [5.0, -3.0, 0.4, -0.6, 2.0])
+        [5.0, -3.0, 0.4, -0.4, 2.0])
     assert [values[f"decision{period}"] for period in range(30, 35)] == [1, 0, 0, 1, 1]
     assert values["wrong_decisions"] == 0
 
@@ -100,6 +100,36 @@ def test_decision_is_read_after_its_own_strobe():
     assert trim.figures(bench(search=alternating), 1.08)["wrong_decisions"] == 0
     shifted = {period: ((-1) ** period * 0.004, period % 2 == 1) for period in range(28, 37)}
     assert trim.figures(bench(search=shifted), 1.08)["wrong_decisions"] == 5
+
+
+def test_decision_against_a_quarter_step_counts():
+    wrong = dict(RIGHT)
+    wrong[33] = (-0.0006, 1)
+    assert trim.figures(bench(search=wrong), 1.08)["wrong_decisions"] == 1
+
+
+def test_strobes_are_counted():
+    values = trim.figures(bench(), 1.08)
+    assert values["strobes"] == 5
+    assert values["off_edge_strobes"] == 0
+
+
+def test_strobe_on_a_clk_edge_is_counted():
+    data = bench()
+    extra = synthetic.strobe(data["time"], [39 * synthetic.PERIOD + 20e-9], 1.08)
+    data["stb"] = np.maximum(data["stb"], extra)
+    values = trim.figures(data, 1.08)
+    assert values["strobes"] == 6
+    assert values["off_edge_strobes"] == 1
+
+
+def test_missing_strobe_column_fails(tmp_path):
+    from scalp import waves
+    data = bench()
+    del data["stb"]
+    path = synthetic.write(tmp_path / "trim.dat", data)
+    with pytest.raises(waves.WaveError, match="no column stb"):
+        waves.read(path, trim.COLUMNS)
 
 
 def test_wrong_counts_a_sign_flip_only_above_the_threshold():

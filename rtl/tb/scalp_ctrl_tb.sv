@@ -12,7 +12,7 @@ module scalp_ctrl_tb;
     logic       cmp = 1'b0;
     logic       ph1 = 1'b0;
     logic       ph2 = 1'b0;
-    logic       run, selp, seln, cfsel, half, cal, cal_done;
+    logic       run, selp, seln, cfsel, half, cal, cal_done, decide;
     logic [4:0] trim;
 
     real offset_mv = 0.0;
@@ -21,6 +21,7 @@ module scalp_ctrl_tb;
     int  x_outputs = 0;
     int  codes_tested = 0;
     int  edges;
+    int  active = 0;
 
     scalp_ctrl dut (.*);
 
@@ -47,7 +48,7 @@ module scalp_ctrl_tb;
 
     // unknown outputs
     always @(posedge clk or negedge clk or negedge rst_n or posedge rst_n)
-        if ($time > 0 && ^{run, selp, seln, cfsel, trim, half, cal, cal_done} === 1'bx)
+        if ($time > 0 && ^{run, selp, seln, cfsel, trim, half, cal, cal_done, decide} === 1'bx)
             x_outputs++;
 
     // selects change only in their own gaps
@@ -67,11 +68,25 @@ module scalp_ctrl_tb;
             failures++;
         end
 
+    // strobe enable in the decision periods only, steady through ph2
+    always @(posedge clk)
+        #1 active = run ? active + 1 : 0;
+    always @(negedge ph2)
+        if (decide !== (active >= 30 && active <= 34)) begin
+            $display("fail: decide %b in active period %0d", decide, active);
+            failures++;
+        end
+    always @(decide)
+        if (ph2) begin
+            $display("fail: decide changed while ph2 is high at %0t", $time);
+            failures++;
+        end
+
     task automatic release_reset(input real phase);
         rst_n = 1'b0;
         repeat (2) @(posedge clk);
         #(phase * PERIOD);
-        if (!cal || cal_done || half || trim != 0 || run) begin
+        if (!cal || cal_done || half || trim != 0 || run || decide) begin
             $display("fail: outputs not at their reset state");
             failures++;
         end

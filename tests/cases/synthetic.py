@@ -61,10 +61,19 @@ def transient(values, vdd=1.08, reset_periods=3, columns=None):
     return data
 
 
-def strobed(data, inputs, decided, vdd=1.08, keep_vout=False):
+def strobe(time, falls, vdd, period=PERIOD):
+    """Latch strobe, high from 0.5 ns after each ph2e fall given to the next ph2e rise."""
+    high = np.zeros(time.shape, dtype=bool)
+    for fall in falls:
+        high |= (time >= fall + 0.5e-9) & (time < fall + 140e-9 + period / 2)
+    return np.where(high, vdd, 0.0)
+
+
+def strobed(data, inputs, decided, vdd=1.08, keep_vout=False, strobe_periods=range(30, 35)):
     """Add ph2e, vout during ph2 and a latched cmp to a synthetic run, one value per active period.
 
     With keep_vout, vout is written only where inputs are given, so a run's other values stand.
+    The latch strobe (stb) fires at the ph2e fall of each active period in strobe_periods.
     """
     time = data["time"]
     period = PERIOD
@@ -86,6 +95,7 @@ def strobed(data, inputs, decided, vdd=1.08, keep_vout=False):
     held = np.where((strobe_index >= 0) & (strobe_index < decided.size),
                     decided[np.clip(strobe_index, 0, decided.size - 1)], 0.0)
     data["cmp"] = held * vdd
+    data["stb"] = strobe(time, [(p + 3) * period - 90e-9 for p in strobe_periods], vdd)
     return data
 
 
@@ -105,3 +115,40 @@ def write(path, data):
         stream.write(" ".join(f"{name:>16}" for name in names) + "\n")
         np.savetxt(stream, table, fmt="%.9e")
     return path
+
+
+def decision_run(inputs, decided, strobe_periods, vdd=1.2, reset_periods=3, vcm_edge_step=0.0, vcm_ringing=0.0):
+    """Comparator signals alone, with 1 ns points around each ph2e fall, one value per active period.
+
+    vcm_edge_step stands on vcm for 50 ns from each ph2e fall, and vcm_ringing alternates in sign
+    at every 100 ns point, as trapezoidal integration leaves it on a lightly loaded node.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    count = inputs.size
+    total = reset_periods + count + 1
+    coarse = np.arange(total * 84) * (PERIOD / 84)
+    fine = (np.arange(1, total)[:, None] * PERIOD - 400e-9 + np.arange(431)[None, :] * 1e-9).ravel()
+    time = np.unique(np.round(np.concatenate([coarse, fine]), 15))
+    phase = np.mod(time, PERIOD)
+    index = np.floor(time / PERIOD).astype(int) - reset_periods
+    active = (index >= 0) & (index < count)
+    vcm = np.full(time.shape, vdd / 2.0)
+    vcm += vcm_ringing * np.where(np.round(time / 100e-9).astype(int) % 2 == 0, 1.0, -1.0)
+    vcm += np.where((phase >= PERIOD - 90e-9) & (phase < PERIOD - 40e-9), vcm_edge_step, 0.0)
+    in_ph2 = active & (phase >= PERIOD / 2 + 50e-9)
+    vout = vcm + np.where(in_ph2, inputs[np.clip(index, 0, count - 1)], -0.06)
+    strobe_index = np.floor((time + 90e-9) / PERIOD).astype(int) - reset_periods - 1
+    decided = np.asarray(decided, dtype=float)
+    held = np.where((strobe_index >= 0) & (strobe_index < count), decided[np.clip(strobe_index, 0, count - 1)], 0.0)
+    return {
+        "time": time,
+        "vdd": np.full(time.shape, vdd),
+        "clk": square(time, 20e-9, PERIOD / 2 - 30e-9, vdd),
+        "ph1": square(time, 50e-9, PERIOD / 2 - 50e-9, vdd),
+        "ph2e": square(time, PERIOD / 2 + 50e-9, PERIOD - 90e-9, vdd),
+        "run": np.where(time >= reset_periods * PERIOD, vdd, 0.0),
+        "vcm": vcm,
+        "vout": vout,
+        "cmp": held * vdd,
+        "stb": strobe(time, [(p + reset_periods) * PERIOD - 90e-9 for p in strobe_periods], vdd),
+    }

@@ -41,19 +41,21 @@ xsr1 q s1 qb vdd vss sg13g2_nand2_1
 xsr2 qb s2 q vdd vss sg13g2_nand2_1
 xbo cmp q vdd vss sg13g2_buf_1
 
-* est. wire, 4 ff on each inner node: the routing between the cross-coupled pairs and the
-* output buffers; with 1 ff the regeneration at the slow corner stopped the transient
-cwo1 o1 vss 4f
-cwo2 o2 vss 4f
+* est. wire, 4 ff on each inner node: the routing between the cross-coupled pairs, the output
+* buffers and the set-reset gates
+* o1 and o2 carry 6 ff, because with 4 ff the regeneration stopped the transient at slow and at tt.
+* The layout must hold at least this much on both, matched, with a MOS capacitor if the routing falls short
+cwo1 o1 vss 6f
+cwo2 o2 vss 6f
 cwx1 x1 vss 4f
 cwx2 x2 vss 4f
 cwt t vss 4f
+cwb1 o1b vss 4f
+cwb2 o2b vss 4f
+cws1 s1 vss 4f
+cws2 s2 vss 4f
 cwq q vss 4f
 cwqb qb vss 4f
-* est. wire, buffers to the set-reset gates and the enable latch
-cwb1 o1b vss 1f
-cwb2 o2b vss 1f
-cws1 s1 vss 2f
-cws2 s2 vss 2f
+* est. wire, enable latch to its inverter
 cwen enl vss 1f
 .ends latch

@@ -51,5 +51,9 @@ let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat vdd clk ph1 ph1e ph2 ph2e run selp seln sar vout cmp stb vin vcm s3 ap0 ap1 an0 an1
+
+* cost of the run, for the ci composition table
+shell env PYTHONPATH=$ROOT python3 -m scalp.cpu --times
+rusage all
 .endc
 .end

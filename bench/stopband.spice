@@ -39,5 +39,9 @@ let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata stopband.dat vdd clk ph1 ph1e ph2e run sar vout cmp stb vin vcm s3
+
+* cost of the run, for the ci composition table
+shell env PYTHONPATH=$ROOT python3 -m scalp.cpu --times
+rusage all
 .endc
 .end

@@ -49,5 +49,9 @@ let trim4 = v(trim4)
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat vdd clk ph1 ph2e run rstn caldone cfsel sar vout cmp stb o1 o2 vcm idd trim0 trim1 trim2 trim3 trim4
+
+* cost of the run, for the ci composition table
+shell env PYTHONPATH=$ROOT python3 -m scalp.cpu --times
+rusage all
 .endc
 .end

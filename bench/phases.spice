@@ -4,12 +4,14 @@
 
 vdd vdd 0 {vdd}
 
-* phases from kit inverters; 0.2 ns source ramps keep the crossing times of 1 ns ones
+* phases from kit inverters; 0.2 ns source ramps keep the crossing times of 1 ns ones.
+* Each early phase rises 0.5 ns ahead of its main phase, because two sources breaking at the
+* same instant stopped the slow integ1 run under the sparse solver
 vclkn clkn 0 pulse({vdd} 0 0 0.2n 0.2n {per/2-0.2n} {per})
 vph1n ph1n 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-100.2n} {per})
-vph1en ph1en 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-140.2n} {per})
+vph1en ph1en 0 pulse({vdd} 0 49.4n 0.2n 0.2n {per/2-139.7n} {per})
 vph2n ph2n 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-100.2n} {per})
-vph2en ph2en 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-140.2n} {per})
+vph2en ph2en 0 pulse({vdd} 0 {per/2+49.4n} 0.2n 0.2n {per/2-139.7n} {per})
 vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 xiclk clk clkn vdd 0 sg13g2_inv_4
 xiph1 ph1 ph1n vdd 0 sg13g2_inv_4

@@ -29,7 +29,7 @@ inputs.
 
 After rst_n rises the input is tied to vcm. The comparator auto-zeroes in ph1 with its input on
 vcm, amplifies vout in ph2 while the output stage drives it and no SAR load is connected, and is
-strobed when ph2e falls. The logic registers each decision on clk rising and sets the next trial
+strobed when ph2e falls in the five decision periods only. The logic registers each decision on clk rising and sets the next trial
 code on clk falling, so the trial's charge enters in the following ph2. Decisions are taken one
 a period, sign first, in periods 30 to 34 counted from the rising edge of rst_n. The half step and
 the last bit are set on clk falling of period 35, when cal_done rises, the input returns to vin
@@ -209,6 +209,9 @@ Layout
 
 The integ1 core (OTA1 with its input pair split m1 m2 m2 m1, the switch bank, and the D, G and C
 units in one common-centroid array with a dummy ring) is drawn by ``layout/integ1.py``. It passes
-KLayout DRC, LVS (102 devices, 26 ports) and the own LU.b and wide-metal scripts with no
-violation, on 53,332 um2. Its extracted drift is 0.59 to 1.35% of the input charge a period
-against the 0.25% row, so the whole-filter figures above are from its schematic.
+KLayout DRC, LVS and the own LU.b and wide-metal scripts with no violation, on 58,004 um2
+(``signoff run signoff/integ1.toml``, SIGNOFF PASS). On its extracted netlist the core's own
+drift bench reads 0.041 to 0.204% of the input charge a period over tt, slow and fast, within
+the 0.25% row. Driven by the real phase generator and integ2 in the integrator bench of
+``signoff/scalp.toml`` it reads 0.305% at tt with in_sign -1, so the whole-filter figures above
+are from its schematic.

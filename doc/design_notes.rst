@@ -356,6 +356,43 @@ than removing them. The CI run was ended there, the decks went back to plain tra
 integration, and the three samples stand in ``signoff/pending``. This was the third attempt at
 these stops, after the 4 fF latch loads and the staggered source edges above.
 
+Latch memory and five strobes a calibration
+-------------------------------------------
+
+The StrongARM outputs o1 and o2 drove the set-reset NAND pair directly. That pair loads its
+inputs differently in its two states, so the latch resolved toward its previous decision by
+about 0.2 mV referred to the input, and the fast trim run decided +0.2 mV low in period 32 after
+a low decision and ended at code 3. Each output now drives two ``sg13g2_inv_1`` in series into
+the pair, so o1 and o2 see one inverter input whatever the pair's state. The comparator bench
+adds inputs of +/-0.3 mV, each strobed right after a decision of the other sign, and decides all
+of them right at tt, slow and fast with and without the SAR kick, and the fast trim run now ends
+at code 4 (``signoff sim signoff/scalp.toml comparator`` and ``trim --samples 0`` at each
+corner, schematic).
+
+The latch was strobed at every ph2e fall from reset release, about 35 times where five decisions
+are needed, and every stop of the earlier runs came during a regeneration. The logic's new
+output ``decide`` is high in periods 30 to 34 only and enables the strobe. It changes on clk
+rising, and both clk edges come while ph2e is low, so an enable taken straight into the strobe
+gate would fire the latch on the clk edge. A ``sg13g2_dlhq_1`` transparent while ph2e is high
+passes the enable, and the strobe (ph2e low and enable high) can then rise only when ph2e falls.
+With that latch bypassed (planted fault ``strobe_enable_unlatched``) the comparator bench counts
+strobes off a ph2e fall, which the row ``comparator_off_edge_strobes`` holds at zero. The trim
+bench counts five strobes a run at every corner and on every mismatch sample.
+
+With the estimated 4 fF on o1 and o2, the comparator bench at slow stopped 2 ns after a ph2e fall
+on a +0.3 mV input and the trim run at tt stopped on its first strobe, while the same netlist
+with two capacitor lines in another order ran through, so these stops depend on the solver's
+ordering as much as on the circuit. With 6 fF on each output every listed run went through,
+including the slow mismatch samples 3 at -40 C and 7 at 105 C, which had stopped in CI. The
+layout must give o1 and o2 at least 6 fF each, matched.
+
+The decision inputs were read on the strobe edge, where vcm steps by 0.1 to 0.3 mV and the
+strobe kicks vout - vcm by up to 3.7 mV within 0.5 ns. They are now the mean of vout - vcm over
+the 200 ns that end 5 ns before each ph2e fall. A single point 5 ns before the edge read up to
+0.34 mV off in the comparator bench, where vcm carries +/-0.2 mV of trapezoidal ringing from
+point to point, and the mean is within 0.04 mV. Decisions are counted against the sign of any
+input beyond 0.5 mV, a quarter step.
+
 Trim run of 50 periods
 ----------------------
 
@@ -419,18 +456,68 @@ unsettled integrator part.
 Cost of a whole-filter period
 -----------------------------
 
-The benchmark deck (``make cpu``, 40 periods at tt with the input at vcm, calibration included)
-reads ngspice's own statistics. The iteration count is repeatable; the seconds depend on how many
-other simulations shared the 8 cores (3 to 10 during these runs). The first row is ``make cpu``
-on the first circuit; the other rows are ngspice runs of copies of the deck that ``make cpu`` wrote,
-with only the ``.option`` line changed, except the xmu 0.49 row, which is ``make cpu`` itself on
-a deck that carried that option.
+The benchmark deck (``make cpu``, 40 periods with the input at vcm, calibration included) reads
+ngspice's iteration and point counts and the user and system time of the ngspice process from
+/proc. The ngspice build on this machine takes its ``rusage`` times from the wall clock, so those
+are not used. Iteration counts repeat exactly from run to run, and CPU seconds depend on the
+machine's load (2.7 to 3.9 ms an iteration at load averages of 4 to 13). The rows below are
+``signoff sim crossings/scalp.toml cpu --corner C`` under the Sparse solver with abstol 1e-10
+and vntol 1e-5, trapezoidal integration at trtol 3, on the circuit before the five-strobe latch
+and the balanced SAR-load gate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Circuit and integration
-     - CPU s a period
+   * - Corner
+     - CPU s a period (user and system)
+     - Time points a period
+     - Rejected a period
+     - Iterations a period
+   * - tt
+     - 6.06 and 6.77
+     - 480
+     - 75
+     - 1921
+   * - tt at 1.08 V
+     - 5.61
+     - 461
+     - 66
+     - 1841
+   * - slow
+     - 6.46
+     - 450
+     - 62
+     - 1875
+   * - slow at 105 C
+     - 4.95
+     - 459
+     - 70
+     - 1838
+   * - fast
+     - 6.50
+     - 517
+     - 91
+     - 2010
+
+abstol and vntol took the fast corner from 3,077 iterations a period to 2,010, and the other
+corners by 2 to 6%. Moving each clk edge 4 ns after a phase fall, with the SAR load's reset
+inside ph2, left the iterations unchanged (1920 against 1921 at tt, 1850 against 1875 at slow,
+2032 against 2010 at fast), and 1.5 ns after the phase fall saved only 3.9%, because each clk
+edge starts its own logic edges and feedback-capacitor swap whatever the step size it meets. The
+stimulus keeps its former edges. Source ramps of 0.2 ns saved 1.8% of the iterations and added
+4.9% of the points. In one trial stimulus clk stayed low until its first rise 8.3 us in, and the
+co-simulated logic's falling-edge registers never switched: the deck cost 10% less with seln,
+cfsel and the code frozen, and nothing in the log said so. The stimulus's clk rises 20 ns in,
+and a clk that starts high also works.
+
+The table below is the earlier one, read from ngspice's ``rusage``, which is elapsed time: its
+seconds are not CPU seconds, and only its points and iterations compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and integration (KLU)
+     - Elapsed s a period
      - Time points a period
      - Iterations a period
    * - first circuit, gear, reltol 1e-3

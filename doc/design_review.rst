@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, with no simulation. A second
 reading of the plan and the specification followed (cases R1 to R3). The first whole circuit was
-then read as netlists and run in block and whole-filter decks (cases R4 to R11). Each finding below
+then read as netlists and run in block and whole-filter decks (cases R4 to R11), and the repaired
+circuit was read and run again under both of ngspice's solvers (cases R12 to R16 and R19 to R22). Each finding below
 was held against the plan or the circuit, fixed there, and given a run that covers it. Runs named
 "pending" belong to parts that are not built yet and stand in ``signoff/pending``.
 
@@ -61,7 +62,7 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - Decisions at periods 27 to 31 land before the integrator-path offset has settled.
      - medium
      - Decisions in periods 30 to 34. The pre-trim offset is read in period 29.
-     - Trim bench prints vout at every decision period and the offset over periods 60 to 69.
+     - Trim bench prints vout at every decision period and the offset over periods 38 to 47.
    * - DR8
      - The floating-plate leakage allowance of 50 fC a phase was 25 times too loose.
      - medium
@@ -102,7 +103,7 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - A mean over both feedback capacitors hides an offset that one of them alone carries,
        and an ADC converting every 12th period always reads the same one.
      - medium
-     - The trimmed offset is the Cfa or Cfb mean over periods 60 to 69, whichever is larger in
+     - The trimmed offset is the Cfa or Cfb mean over periods 38 to 47, whichever is larger in
        magnitude.
      - Trim bench (``offset_trimmed_mv``, ``offset_cfa_mv``, ``offset_cfb_mv``).
    * - R3
@@ -197,3 +198,79 @@ was held against the plan or the circuit, fixed there, and given a run that cove
        plates still return on the delayed p2, after it.
      - Output-stage bench rows ``output_settled_at_strobe``,
        ``output_settled_at_strobe_full_scale`` and ``output_hold_change`` at every corner.
+   * - R12
+     - In the output-stage bench at fast, ngspice's KLU solver lost up to 0.5 nA from the held s3
+       island in Cfa holds with every device current unchanged and no warning in the log, which
+       made the Cf offset difference and the hold change miss.
+     - high
+     - Every configuration runs the Sparse solver. The outstage bench compares the island's
+       charge change over each ph1 hold with the device currents into it.
+     - Project row ``output_island_balance`` (40 pA) at tt, slow and fast with both signs. A copy
+       of the fast deck under KLU reads 362 pA and fails it.
+   * - R13
+     - The StrongARM's outputs drove the set-reset pair directly, whose load differs in its two
+       states, so the latch resolved toward its previous decision by about 0.2 mV at the input.
+       The fast trim run ended at code 3 instead of 4.
+     - high
+     - Two kit inverters between each of o1 and o2 and the set-reset pair, and 6 fF on each of
+       o1 and o2.
+     - Comparator bench inputs of +/-0.3 mV strobed right after a decision of the other sign,
+       with and without the SAR kick, held at no wrong decision by the project row
+       ``comparator_after_opposite_decisions`` at every corner.
+   * - R14
+     - Decision inputs were read on the strobe edge, where vcm steps by 0.1 to 0.3 mV, and wrong
+       decisions were counted only beyond 1 mV, so a wrong 0.2 mV decision passed every row.
+     - medium
+     - vout - vcm is averaged over the 200 ns that end 5 ns before each ph2e fall, and decisions
+       are counted against any input beyond 0.5 mV, a quarter step.
+     - ``tests/test_decisions.py`` (a step on the edge and trapezoidal ringing on vcm). Rows
+       ``trim_wrong_decisions``, ``step_wrong_decisions``, ``stopband_wrong_decisions`` and
+       ``trim_wrong_decisions_mismatch`` at every corner and on the mismatch samples.
+   * - R15
+     - The trimmed offset was read on the SAR load, whose 4u/8u gate added +0.8 to +1.1 mV when
+       it opened.
+     - medium
+     - The load's gate is 2u/4u with half-width dummies, the trimmed offset is vout as the load
+       samples, and the load's pedestal is printed beside it. The half step measured within
+       0.03 mV of half a step, so the DAC is unchanged.
+     - Trim bench figures ``offset_trimmed_mv`` and ``sar_pedestal_mv`` at every corner and on
+       the mismatch samples. ``tests/test_sampling.py``.
+   * - R16
+     - Runs stopped with "timestep too small" while the latch regenerated, at about 35 strobes a
+       run where five decisions are needed.
+     - high
+     - The logic's ``decide`` output enables the strobe in periods 30 to 34 only. With 4 fF on
+       o1 and o2 runs still stopped in regeneration, and with 6 fF they ran through.
+     - Project rows ``trim_strobes`` and ``trim_strobes_mismatch`` (five strobes a run) at every
+       corner and on all 60 mismatch samples. A stopped run fails its rows.
+   * - R19
+     - The cost table read ngspice's ``rusage`` time, which this build takes from the wall clock.
+     - medium
+     - ``make cpu`` reads the ngspice process's user and system time from /proc beside its
+       iteration and point counts, and the step, tone and trim decks print the same.
+     - ``tests/test_cpu.py``. Cost and composition tables in the design notes.
+   * - R20
+     - At the measured rates a CI run of about 5,000 whole-filter periods needs 85 to 91 minutes
+       on 8 cores, over the 60 aimed at.
+     - high
+     - Trim runs of 50 periods read from period 38, Sparse with abstol 1e-10 and vntol 1e-5,
+       and five strobes a run. Sharing the clk edges' clusters with the phase edges was measured
+       and saved nothing, so it was not kept.
+     - Composition table of the clean-clone CI run in the design notes. The time that remains
+       over 60 minutes stands in ``signoff/pending``.
+   * - R21
+     - An enable clocked on clk reaches the strobe gate while ph2e is low and fires the latch on
+       the clk edge, a sixth strobe.
+     - high
+     - A kit latch (``sg13g2_dlhq_1``) transparent while ph2e is high passes the enable, so the
+       strobe can rise only when ph2e falls.
+     - Comparator bench with its enable from a flip-flop on clk, row
+       ``comparator_off_edge_strobes`` at every corner, planted fault
+       ``strobe_enable_unlatched``, and the ctrl bench's ``decide_edges_outside_gap``.
+   * - R22
+     - A SAR reset moved with clk to a few ns after the ph1 fall would discharge the load before
+       the held output is read.
+     - medium
+     - The SAR reset stays 20 ns after the ph1 fall, because the cluster move it would have
+       served saved nothing. A reset inside ph2 was run once and kept the read intact.
+     - Trim run at tt with the moved reset (design notes, cost of a whole-filter period).

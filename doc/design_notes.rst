@@ -356,6 +356,20 @@ than removing them. The CI run was ended there, the decks went back to plain tra
 integration, and the three samples stand in ``signoff/pending``. This was the third attempt at
 these stops, after the 4 fF latch loads and the staggered source edges above.
 
+With the latch strobed only in the five decision periods and 6 fF on o1 and o2, all 60 mismatch
+trim runs of the clean-clone CI run (commit 37b5f54) went through, each with five strobes and no
+decision against an input beyond 0.5 mV, and so did the nominal runs at tt, slow and fast and
+every step and tone run. The three samples that had stopped trimmed to -0.74 mV (sample 3 at
+-40 C) and within the limit (samples 12 at -40 C and 7 at 105 C).
+
+In the same CI run the integrator bench at slow with in_sign +1 stopped at 87.55 us ("trouble
+with node ph1"), which it had not done under KLU. That instant is a ph2 rise, where the integrator
+benches' own stimulus started ph2 and ph2e on exactly the same instant, the hazard that the
+whole-filter stimulus had already removed. The early phases of the integrator stimulus now rise
+0.5 ns ahead of their main phases, with their falling edges where they were, and the integ1,
+integ2 and phasegen benches run through and meet their rows at tt, slow and fast (``signoff sim
+signoff/scalp.toml integ1 integ2 phasegen --corner tt,slow,fast``, schematic).
+
 Latch memory and five strobes a calibration
 -------------------------------------------
 
@@ -565,9 +579,64 @@ level; 0.2 ns source edges, 13% fewer iterations under trap on the first circuit
 while the stops above were traced; clk edges on the SAR reset's instants; and trap at trtol 7,
 which reaches 4.7 s but misreads the comparator at fast and stops at slow.
 
-The whole CI run on a clean clone took 99 minutes (``.ci/run`` on a clean clone, with the rising-step run at slow stopped part way and since moved out of CI) on 8 cores, and 109 minutes in the run after the held-output change, against the 60 minutes aimed at.
-Of its about 6,850 whole-filter periods, the 60 mismatch trim runs take 4,440, because the locked
-trimmed-offset row holds all 30 samples at both temperatures.
+The clean-clone CI run of the circuit with the five-strobe latch (``.ci/run`` on a clean clone of
+commit 37b5f54, 8 cores) took 80 minutes of wall time, against 98 to 113 minutes for the runs
+before it and the 60 aimed at. Its whole-filter runs, read from the CPU time and iteration
+counts that each deck prints, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Periods
+     - CPU minutes
+     - CPU s a period
+     - Iterations a period
+   * - step (tt, tt at 1.08 V, slow, fast)
+     - 4
+     - 1,378
+     - 151.6
+     - 6.60
+     - 2,062
+   * - stopband (tt, slow, fast)
+     - 3
+     - 462
+     - 46.4
+     - 6.03
+     - 1,951
+   * - trim, nominal (tt, slow, fast)
+     - 3
+     - 150
+     - 13.4
+     - 5.35
+     - 1,920
+   * - trim, 30 samples at slow and -40 C
+     - 30
+     - 1,500
+     - 148.6
+     - 5.94
+     - 1,840
+   * - trim, 30 samples at slow and 105 C
+     - 30
+     - 1,500
+     - 128.8
+     - 5.15
+     - 1,792
+   * - total
+     - 70
+     - 4,990
+     - 488.8
+     - 5.88
+     - 1,899
+
+The longest run is the step at fast, 39.1 CPU minutes, and the four step runs start first and
+run side by side, so they set about 40 minutes of the wall time on their own. On 8 cores the
+rest of the whole-filter work fills the other cores, and the short benches, the layout, the
+flow and the planted faults take the remaining 10 to 15 minutes. With every core busy a CPU
+second costs about 3.1 ms an iteration against 2.4 ms on a quiet machine, so the same work on a
+machine of 2 cores would take about four hours, over the two-hour limit of a CI run. Under 60
+minutes on 8 cores needs about 4 CPU s a period at full load, a third less than now.
 
 Output read on the SAR gate's own edge
 --------------------------------------

@@ -11,7 +11,7 @@ its own capacitors, and the output stage subtracts the halves, so the OTA offset
 start-up the input is tied to vcm and a five-step successive-approximation search sets a
 cap_cmim trim DAC on the output stage's summing node, in 2 mV steps with a half step added after
 the last decision. The comparator reads vout in ph2, away from the SAR load's kick, and is
-strobed when ph2e falls.
+strobed when ph2e falls in the five decision periods only.
 
 ```
             vcm   ibias                                     2 pF SAR load
@@ -27,8 +27,8 @@ strobed when ph2e falls.
 ## Results
 
 Every figure below is from the transistor schematic with estimated wire and plate loads, from
-one CI run of `signoff run signoff/scalp.toml` on a clean clone (trapezoidal integration,
-truncation tolerance 3). The integ1 core is drawn and passes DRC, LVS and its drift row on the
+one CI run of `signoff run signoff/scalp.toml` on a clean clone (Sparse solver, trapezoidal
+integration, truncation tolerance 3). The integ1 core is drawn and passes DRC, LVS and its drift row on the
 extracted netlist (`signoff run signoff/integ1.toml`, SIGNOFF PASS in the same CI run), but the
 whole-filter benches still simulate its schematic, because the integrator bench of
 `signoff/scalp.toml` misses its drift row on the extracted core (see `signoff/pending`). One
@@ -55,14 +55,15 @@ slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 | logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
 | flow violations, worst hold slack | 0, 0 ns | 0, 0.099 ns (fast) | | | flow |
 
-Three of the 60 mismatch trim runs stopped in ngspice with "timestep too small" at phase
-edges, so the trimmed-offset row is measured on 57 samples, all within the limit. The held output
-is read against vcm 5 ns before the SAR gate opens, because the filter's switches kick vcm by about
-2 mV through its 1 kOhm source as ph1 falls (`doc/design_notes.rst`). The project's own rows (summing nodes, integrator drift,
-comparator decisions, output stage, switches) are in `signoff/scalp.toml`; two output-stage rows
-miss at fast, where copies of their decks under ngspice's Sparse solver in place of KLU meet them.
-`make crossings` results and misses are in `doc/design_notes.rst`. Figures in bold are over their limit. The rising-step run at slow is outside CI
-(`make falling`: 2.005 kHz, -0.11 dB, met). Every row that misses or is not built stands in `signoff/pending`.
+All 60 mismatch trim runs go through, each with five comparator strobes and no decision against
+an input beyond 0.5 mV. The trimmed offset is vout as the SAR load samples it, against vcm read
+5 ns before the ph1 fall, because the filter's switches kick vcm by about 2 mV through its
+1 kOhm source as ph1 falls. The load's own pedestal is printed beside it (`sar_pedestal_mv`).
+The project's own rows (summing nodes, integrator drift, comparator decisions and strobes, output
+stage and its island charge balance, switches) are in `signoff/scalp.toml`. `make crossings`
+results and misses are in `doc/design_notes.rst`. The rising-step run at slow is outside CI
+(`make falling`: 2.005 kHz, -0.11 dB, met, on the circuit before the five-strobe latch and the
+Sparse solver). Every row that misses or is not built stands in `signoff/pending`.
 
 ## Ports
 
@@ -104,9 +105,16 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with the packages in `requiremen
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
 failed is listed in `signoff/pending`.
 
-    make            # step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png
-    make test       # unit tests, logic testbench, the integ1 layout, then signoff run on every configuration
-    make cpu        # cost of a whole-filter period at tt (benchmark, outside CI)
-    make crossings  # each block's shortest bench at the corners between the sign-off corners (outside CI)
+| Command | Does | Expected time |
+|---|---|---|
+| `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | 30 to 40 minutes (345 periods at 5.3 to 6.5 CPU s) |
+| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | about 80 minutes on 8 cores, about four hours on 2 |
+| `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
+| `make falling` | rising input step at slow (outside CI) | about 40 minutes |
+| `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |
+| `make gmid` | gm/ID tables of sg13_lv nmos and pmos at the three corners | a few seconds |
+| `make layout` | the integ1 core and its device netlist | under a minute |
+
+The times come from the CPU table and the CI composition in `doc/design_notes.rst`.
 
 `.ci/run` installs the packages it uses, runs `make test` and prints `signoff/pending`.

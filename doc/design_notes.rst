@@ -844,3 +844,12 @@ every 1.08 V corner, and missed at 1.32 V hot and cold). The two capacitors' str
 agree within 0.4 mV, while the values held at the SAR gate alternate with the holding capacitor
 by 1 to 2 mV, so the difference forms in ph1 while vout recovers from the SAR kick. The
 mechanism was not isolated. These misses stand in ``signoff/pending`` under ``crossings``.
+
+The table above ran under KLU. The outstage bench was run again at the five corners under the
+Sparse solver, with the balanced SAR-load gate (``signoff sim crossings/scalp.toml outstage
+--corner ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs``, schematic). The Cf offset difference
+(0.306 mV at most, at ff_cold), the hold change (0.135 mV at most), the settling at the strobe
+with the input at vcm (0.037 mV) and the island balance (10.3 pA) are met at all five, so their
+misses above were the solver's. The full-scale settling still misses at ss_hot (1.135 mV) and
+ff_wcs (0.989 mV), as the slow transfer loop at 105 C explains, and stands in
+``signoff/pending``.

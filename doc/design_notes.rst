@@ -853,3 +853,11 @@ with the input at vcm (0.037 mV) and the island balance (10.3 pA) are met at all
 misses above were the solver's. The full-scale settling still misses at ss_hot (1.135 mV) and
 ff_wcs (0.989 mV), as the slow transfer loop at 105 C explains, and stands in
 ``signoff/pending``.
+
+The comparator and ctrl benches, changed for the five-strobe latch, were run again at the five
+corners (``signoff sim crossings/scalp.toml comparator ctrl --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs``, schematic). The ctrl rows are met at all five, with the
+strobe enable high in exactly five periods. The comparator decides every input right at four of
+them, the +/-0.3 mV inputs after a decision of the other sign included, but at ss_bcs the run
+stops at 191.58 us on a strobe ("trouble with node xpk.ref"), so regeneration stops are not gone
+at every crossing and that case stands in ``signoff/pending``.

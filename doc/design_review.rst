@@ -242,7 +242,9 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - The logic's ``decide`` output enables the strobe in periods 30 to 34 only. With 4 fF on
        o1 and o2 runs still stopped in regeneration, and with 6 fF they ran through.
      - Project rows ``trim_strobes`` and ``trim_strobes_mismatch`` (five strobes a run) at every
-       corner and on all 60 mismatch samples. A stopped run fails its rows.
+       corner and on all 60 mismatch samples. A stopped run fails its rows. All 60 ran through
+       in the clean-clone CI run, but the comparator bench still stops at the ss_bcs crossing
+       corner, which stands in ``signoff/pending``.
    * - R19
      - The cost table read ngspice's ``rusage`` time, which this build takes from the wall clock.
      - medium

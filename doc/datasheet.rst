@@ -74,8 +74,9 @@ Performance
 -----------
 
 The figures come from one CI run of ``signoff run signoff/scalp.toml`` on the schematic, with
-trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 105 C), the run in which the noise deck first carried Cx and OTA3's hold gain.
+ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V,
+27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C), the run with the five-strobe latch and
+the balanced SAR-load gate. The trimmed offset is vout as the SAR load samples it.
 The rows that miss or are not measured are listed in
 ``signoff/pending``.
 
@@ -90,21 +91,21 @@ The rows that miss or are not measured are listed in
      - Bench
    * - -3 dB frequency at 1.08 V, typical
      - 1.8 to 2.2 kHz
-     - 2.000
+     - 2.001
      -
      -
      - step
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
+     - 2.001
      - 2.002
-     - 2.003
-     - 1.999
+     - 2.000
      - step
    * - DC gain
      - +/-0.5 dB
-     - -0.06
-     - -0.05
-     - -0.09
+     - -0.07
+     - -0.07
+     - -0.11
      - step
    * - attenuation at 20 kHz
      - 36 dB min
@@ -114,27 +115,27 @@ The rows that miss or are not measured are listed in
      - stopband
    * - offset after trim, nominal devices
      - +/-3 mV
-     - +1.87
-     - +1.50
-     - +2.41
+     - +0.95
+     - +0.69
+     - -1.46
      - trim
    * - offset after trim, 30 samples at -40 C
      - +/-3 mV
      -
-     - -0.45 to +1.80 (28 run through)
+     - -1.32 to +0.83
      -
      - trim
    * - offset after trim, 30 samples at 105 C
      - +/-3 mV
      -
-     - -0.31 to +2.01 (29 run through)
+     - -1.30 to +1.04
      -
      - trim
    * - offset before trim, nominal
      - printed
-     - +5.06
-     - +0.35
-     - +10.97
+     - +4.16
+     - -0.43
+     - +9.71
      - trim
    * - calibration cycles
      - 40 max
@@ -150,20 +151,20 @@ The rows that miss or are not measured are listed in
      - trim
    * - phase margin, OTA1
      - 60 deg min
-     - 78.9
+     - 78.8
      - 83.5
      - 77.7
      - loop
    * - phase margin, OTA2
      - 60 deg min
      - 80.9
-     - 83.3
+     - 83.2
      - 80.1
      - loop
    * - phase margin, OTA3 (worse loop)
      - 60 deg min
      - 86.0
-     - 85.3
+     - 85.2
      - 85.8
      - loop
    * - bias settled after supply ramp
@@ -186,7 +187,7 @@ The rows that miss or are not measured are listed in
      - logic
    * - flow violations, worst hold slack
      - 0, 0 ns
-     - 0, 0.099 ns (fast)
+     - 0, 0.113 ns (fast)
      -
      -
      - flow

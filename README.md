@@ -37,23 +37,25 @@ slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.000 | | | step |
-| -3 dB frequency | 1.8 to 2.2 kHz | 2.002 | 2.003 | 1.999 | step |
-| DC gain | +/-0.5 dB | -0.06 | -0.05 | -0.09 | step |
+| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.001 | | | step |
+| -3 dB frequency | 1.8 to 2.2 kHz | 2.001 | 2.002 | 2.000 | step |
+| DC gain | +/-0.5 dB | -0.07 | -0.07 | -0.11 | step |
 | attenuation at 20 kHz | 36 dB min | 39.2 | 39.2 | 39.2 | stopband |
-| offset after trim, nominal devices | +/-3 mV | +1.87 | +1.50 | +2.41 | trim |
-| offset after trim, 30 samples at -40 C | +/-3 mV | | -0.45 to +1.80 (28 run through) | | trim |
-| offset after trim, 30 samples at 105 C | +/-3 mV | | -0.31 to +2.01 (29 run through) | | trim |
-| offset before trim, nominal | printed | +5.06 | +0.35 | +10.97 | trim |
+| offset after trim, nominal devices | +/-3 mV | +0.95 | +0.69 | -1.46 | trim |
+| SAR-load pedestal, nominal devices | printed | +0.04 | +0.32 | -0.02 | trim |
+| offset after trim, 30 samples at -40 C | +/-3 mV | | -1.32 to +0.83 | | trim |
+| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.30 to +1.04 | | trim |
+| offset before trim, 60 samples | printed | | -4.33 to +7.82 | | trim |
+| offset before trim, nominal | printed | +4.16 | -0.43 | +9.71 | trim |
 | calibration cycles | 40 max | 36 | 36 | 36 | trim |
 | supply current, calibration idle | 50 uA max | 31.6 | 28.8 | 35.9 | trim |
-| phase margin, OTA1 | 60 deg min | 78.9 | 83.5 | 77.7 | loop |
-| phase margin, OTA2 | 60 deg min | 80.9 | 83.3 | 80.1 | loop |
-| phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.3 | 85.8 | loop |
+| phase margin, OTA1 | 60 deg min | 78.8 | 83.5 | 77.7 | loop |
+| phase margin, OTA2 | 60 deg min | 80.9 | 83.2 | 80.1 | loop |
+| phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.2 | 85.8 | loop |
 | bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
 | in-band noise, estimate (stretch) | 100 uV max | 67.2 | 58.1 | 77.2 | noise |
 | logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
-| flow violations, worst hold slack | 0, 0 ns | 0, 0.099 ns (fast) | | | flow |
+| flow violations, worst hold slack | 0, 0 ns | 0, 0.113 ns (fast) | | | flow |
 
 All 60 mismatch trim runs go through, each with five comparator strobes and no decision against
 an input beyond 0.5 mV. The trimmed offset is vout as the SAR load samples it, against vcm read

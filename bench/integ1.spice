@@ -59,7 +59,13 @@ cv2x v2x 0 1.4p
 +  v(xdut.s1) v(xdut.dpt) v(xdut.dpb) v(xdut.dnt) v(xdut.dnb)
 
 .control
-* 23 periods, run from period 1
+* charge of the summing-side island in each phase: s1 with both d top plates, and the c top
+* plate that joins them in that phase
+shell env PYTHONPATH=$ROOT python3 -m scalp.island --deck run.sp --cells cells.spice --instance xdut --island s1:dpt:dnt:cpr --island s1:dpt:dnt:cnr
+source island_saves.ng
+
+* 23 periods, run from period 1, first with the input of one sign and then of the other
+save $island_saves
 tran 100n 191.667u
 let vdd = v(vdd)
 let ph1 = v(ph1)
@@ -79,6 +85,32 @@ let vcmi = v(vcmi)
 let vret = v(vret)
 set wr_singlescale
 set wr_vecnames
-wrdata integ.dat vdd ph1 ph2 ph1e ph2e run x vcm y s tp bp tn bn vcmi vret
+wrdata integ_pos.dat vdd ph1 ph2 ph1e ph2e run x vcm y s tp bp tn bn vcmi vret
+set island_file = island_pos.dat
+source island_charge.ng
+
+alterparam in_sign=-1
+reset
+save $island_saves
+tran 100n 191.667u
+let vdd = v(vdd)
+let ph1 = v(ph1)
+let ph2 = v(ph2)
+let ph1e = v(ph1e)
+let ph2e = v(ph2e)
+let run = v(run)
+let x = v(v2)
+let vcm = v(vcm)
+let y = v(v1)
+let s = v(xdut.s1)
+let tp = v(xdut.dpt)
+let bp = v(xdut.dpb)
+let tn = v(xdut.dnt)
+let bn = v(xdut.dnb)
+let vcmi = v(vcmi)
+let vret = v(vret)
+wrdata integ_neg.dat vdd ph1 ph2 ph1e ph2e run x vcm y s tp bp tn bn vcmi vret
+set island_file = island_neg.dat
+source island_charge.ng
 .endc
 .end

@@ -35,6 +35,11 @@ IDLE_START = 20e-9
 IDLE_STOP = 5e-9
 # estimated plate and wire capacitance of a top plate to vss, beside the plate itself
 TOP_PARASITIC = 4e-15
+# the summing-side island is read in each early phase once ota1 has settled, up to its end
+ISLAND_SETTLE = 1.5e-6
+ISLAND_LEAD = 5e-9
+ISLAND_COLUMNS = ("time", "qisland0", "iisland0", "qisland1", "iisland1")
+SIGNS = ("pos", "neg")
 
 
 class IntegError(RuntimeError):
@@ -201,6 +206,63 @@ def figures(data, vdd, plate, damping=0.0, input_plate=0.0, windows=None, range_
     return values
 
 
+def island_balance(data, island, vdd, since, settle=ISLAND_SETTLE):
+    """Mean current by which the island's charge departs from the device currents into it, in the
+    settled part of every early phase after since: island 0 in ph1e and island 1 in ph2e."""
+    time = data["time"]
+    balances = []
+    for phase, index in (("ph1e", 0), ("ph2e", 1)):
+        rises = waves.crossings(time, data[phase], vdd / 2, "rise")
+        falls = waves.crossings(time, data[phase], vdd / 2, "fall")
+        for rise in rises[rises > since]:
+            later = falls[falls > rise]
+            if later.size == 0:
+                break
+            begin, end = rise + settle, later[0] - ISLAND_LEAD
+            if end <= begin:
+                raise IntegError(f"{phase} at {rise * 1e6:.3f} us is too short to read the island")
+            charge = waves.at(island["time"], island[f"qisland{index}"], [begin, end])
+            inside = (island["time"] > begin) & (island["time"] < end)
+            times = np.concatenate([[begin], island["time"][inside], [end]])
+            current = np.interp(times, island["time"], island[f"iisland{index}"])
+            leak = np.trapezoid(current, times) / (end - begin)
+            balances.append((charge[1] - charge[0]) / (end - begin) - leak)
+    if len(balances) < 2:
+        raise IntegError("no early phase to read the island in")
+    return np.array(balances)
+
+
+def combine(values):
+    """Figures of both input signs: each sign's own, the worse of the two, and the split of each
+    signed drift into the part that does not follow the sign (alpha) and the part that does (beta)."""
+    pos, neg = values["pos"], values["neg"]
+    if set(pos) != set(neg):
+        raise IntegError("the two signs give different figures")
+    merged = {}
+    for name in pos:
+        merged[f"{name}_pos"] = pos[name]
+        merged[f"{name}_neg"] = neg[name]
+    for name in pos:
+        if name.endswith("_signed_mv"):
+            base = name[:-len("_signed_mv")]
+            merged[f"{base}_alpha_mv"] = (pos[name] + neg[name]) / 2
+            merged[f"{base}_beta_mv"] = (pos[name] - neg[name]) / 2
+        elif name.endswith(("_pct", "_mv", "_fc", "_pa")) and not name.endswith("_err_mv") \
+                and name != "vx_mv":
+            merged[name] = max(pos[name], neg[name])
+        elif name.endswith(("_min_v", "_margin_v", "_periods")):
+            merged[name] = min(pos[name], neg[name])
+        elif name.endswith("_max_v"):
+            merged[name] = max(pos[name], neg[name])
+        elif name.endswith("_err_mv") or name == "vx_mv":
+            merged[name] = largest([pos[name], neg[name]])
+        elif name == "vcmi_v":
+            merged[name] = (pos[name] + neg[name]) / 2
+        else:
+            raise IntegError(f"no rule to combine {name}")
+    return merged
+
+
 def window(text):
     """NAME:FIRST:LAST, LAST empty for the end of the run."""
     parts = text.split(":")
@@ -233,18 +295,34 @@ def main(argv=None):
     parser.add_argument("--range-from", type=int, default=1,
                         help="first period of the summing-node range and the idle-plate loss")
     parser.add_argument("--file", default="integ.dat")
+    parser.add_argument("--signs", action="store_true",
+                        help="read integ_pos.dat and integ_neg.dat, one run of each input sign")
+    parser.add_argument("--island", action="store_true",
+                        help="with --signs, the summing-side island's charge balance from island_SIGN.dat")
     args = parser.parse_args(argv)
+    if args.island and not args.signs:
+        parser.error("--island needs --signs")
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = waves.read(folder / args.file, COLUMNS)
-    vdd = supply(data)
-    ends, vcmi, vret, offset, _ = references(data, vdd)
-    for end, error_i, error_r, between in zip(ends, vcmi, vret, offset):
-        print(f"phase end {end * 1e6:9.3f} us: vcmi {error_i * 1e3:+8.4f} mV, "
-              f"vret {error_r * 1e3:+8.4f} mV, vret - vcmi {between * 1e3:+8.4f} mV")
     windows = dict(args.drift) if args.drift else None
-    values = figures(data, vdd, args.plate_pf * 1e-12, args.damping_pf * 1e-12,
-                     args.input_pf * 1e-12, windows, args.range_from, args.signal_pf * 1e-12)
+    files = {sign: f"integ_{sign}.dat" for sign in SIGNS} if args.signs else {"": args.file}
+    values = {}
+    for sign, name in files.items():
+        data = waves.read(folder / name, COLUMNS)
+        vdd = supply(data)
+        ends, vcmi, vret, offset, _ = references(data, vdd)
+        for end, error_i, error_r, between in zip(ends, vcmi, vret, offset):
+            print(f"{name}: phase end {end * 1e6:9.3f} us: vcmi {error_i * 1e3:+8.4f} mV, "
+                  f"vret {error_r * 1e3:+8.4f} mV, vret - vcmi {between * 1e3:+8.4f} mV")
+        values[sign] = figures(data, vdd, args.plate_pf * 1e-12, args.damping_pf * 1e-12,
+                               args.input_pf * 1e-12, windows, args.range_from, args.signal_pf * 1e-12)
+        if args.island:
+            island = waves.read(folder / f"island_{sign}.dat", ISLAND_COLUMNS)
+            balances = island_balance(data, island, vdd, period_start(data, vdd, 2))
+            for number, balance in enumerate(balances, start=1):
+                print(f"{name}: island window {number}: {balance * 1e12:+8.3f} pA")
+            values[sign]["s1_balance_max_pa"] = float(np.max(np.abs(balances))) * 1e12
+    values = combine(values) if args.signs else values[""]
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -242,3 +242,84 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "drift_mv = 0.05" in out
     assert "idle_loss_fc = " in out
+
+
+SETTLE = 100e-9
+
+
+def island(data, rates, currents):
+    """Island charges that grow at rates[k] in the phase of island k, with device currents."""
+    time = data["time"]
+    columns = {"time": time}
+    for index, (rate, current) in enumerate(zip(rates, currents)):
+        columns[f"qisland{index}"] = -2.7e-12 + rate * time
+        columns[f"iisland{index}"] = np.full(time.size, current)
+    return columns
+
+
+def test_island_balance_known_answer():
+    data = bench()
+    balanced = integ.island_balance(data, island(data, (50e-12, 50e-12), (50e-12, 50e-12)), VDD, PERIOD, SETTLE)
+    assert np.max(np.abs(balanced)) < 1e-15
+    lost = integ.island_balance(data, island(data, (50e-12, 50e-12), (76e-12, 50e-12)), VDD, PERIOD, SETTLE)
+    # ph1e windows come first and read island 0, short of 26 pA
+    assert lost[0] == pytest.approx(-26e-12, rel=1e-3)
+    assert lost[-1] == pytest.approx(0.0, abs=1e-15)
+    assert lost.size == 2 * 16
+
+
+def test_island_balance_reads_each_island_in_its_own_phase():
+    data = bench()
+    first = integ.island_balance(data, island(data, (80e-12, 0.0), (0.0, 0.0)), VDD, PERIOD, SETTLE)
+    second = integ.island_balance(data, island(data, (0.0, 80e-12), (0.0, 0.0)), VDD, PERIOD, SETTLE)
+    half = first.size // 2
+    assert np.all(first[:half] == pytest.approx(80e-12, rel=1e-3))
+    assert np.max(np.abs(first[half:])) < 1e-15
+    assert np.all(second[half:] == pytest.approx(80e-12, rel=1e-3))
+
+
+def test_island_balance_with_no_phase_fails():
+    data = bench()
+    with pytest.raises(integ.IntegError):
+        integ.island_balance(data, island(data, (0.0, 0.0), (0.0, 0.0)), VDD, 100 * PERIOD, SETTLE)
+
+
+def test_combine_signs_in_both_orders():
+    one = {"drift_mv": 0.1, "drift_signed_mv": 0.1, "drift_pct": 0.2, "drift_periods": 7.0,
+           "s_min_v": 0.3, "s_max_v": 0.4, "s_rail_margin_v": 0.3, "idle_loss_fc": 0.2,
+           "vcmi_v": 0.36, "vcmi_err_mv": 0.01, "vret_err_mv": -0.03, "vx_mv": -0.7,
+           "s1_balance_max_pa": 5.0}
+    other = {"drift_mv": 0.3, "drift_signed_mv": -0.3, "drift_pct": 0.6, "drift_periods": 6.0,
+             "s_min_v": 0.25, "s_max_v": 0.45, "s_rail_margin_v": 0.25, "idle_loss_fc": 0.1,
+             "vcmi_v": 0.362, "vcmi_err_mv": -0.02, "vret_err_mv": 0.01, "vx_mv": -0.8,
+             "s1_balance_max_pa": 9.0}
+    for pos, neg in ((one, other), (other, one)):
+        merged = integ.combine({"pos": pos, "neg": neg})
+        assert merged["drift_mv"] == pytest.approx(0.3)
+        assert merged["drift_pct"] == pytest.approx(0.6)
+        assert merged["drift_periods"] == 6
+        assert merged["s_min_v"] == pytest.approx(0.25)
+        assert merged["s_max_v"] == pytest.approx(0.45)
+        assert merged["s_rail_margin_v"] == pytest.approx(0.25)
+        assert merged["idle_loss_fc"] == pytest.approx(0.2)
+        assert merged["vcmi_v"] == pytest.approx(0.361)
+        assert merged["vcmi_err_mv"] == pytest.approx(-0.02)
+        assert merged["vret_err_mv"] == pytest.approx(-0.03)
+        assert merged["vx_mv"] == pytest.approx(-0.8)
+        assert merged["s1_balance_max_pa"] == pytest.approx(9.0)
+        assert merged["drift_mv_pos"] == pos["drift_mv"]
+        assert merged["drift_mv_neg"] == neg["drift_mv"]
+    merged = integ.combine({"pos": one, "neg": other})
+    # +0.1 and -0.3 mV: -0.1 mV whatever the sign, 0.2 mV that follows it
+    assert merged["drift_alpha_mv"] == pytest.approx(-0.1)
+    assert merged["drift_beta_mv"] == pytest.approx(0.2)
+    swapped = integ.combine({"pos": other, "neg": one})
+    assert swapped["drift_alpha_mv"] == pytest.approx(-0.1)
+    assert swapped["drift_beta_mv"] == pytest.approx(-0.2)
+
+
+def test_combine_unknown_or_unequal_figures_fail():
+    with pytest.raises(integ.IntegError):
+        integ.combine({"pos": {"gain_db": 1.0}, "neg": {"gain_db": 2.0}})
+    with pytest.raises(integ.IntegError):
+        integ.combine({"pos": {"drift_mv": 1.0}, "neg": {"drift_pct": 2.0}})

@@ -10,9 +10,13 @@ all: step
 rtl:
 	$(MAKE) -C rtl all
 
-# integ1 core and its device netlist, for signoff/integ1.toml
+# integ1 core and its device netlist, for signoff/integ1.toml, and the wiring of its ph1 loop
+# for the loop bench
+LOOP_NETS := s1:gl:dpt:dpb:cpr:cpl:v1
 layout:
 	$(MAKE) -C layout all
+	$(SIGNOFF) extract signoff/scalp.toml integ1
+	$(PYTHON) -m scalp.wires build/extracted/integ1.spice --nets $(LOOP_NETS) --out build/layout/integ1_wires.spice
 
 step: rtl
 	$(SIGNOFF) sim signoff/scalp.toml step --corner tt --at vdd=1.08 | tee build/step.txt

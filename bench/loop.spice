@@ -37,18 +37,11 @@ xpark1 v1 vcm onb on vdd 0 tgate
 xsal v1 al on onb vdd 0 tgate
 xa1 ar al cap_cmim w=23u l=23u
 xsar ar on vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
-* est. plate
-cpgt s1 0 1f
-cpgb gl 0 21f
-cpdt dpt 0 1f
-cpdb dpb 0 271f
-cpct cpr 0 1f
-cpcb cpl 0 21f
+* est. plate of the a copy
 cpat ar 0 1f
 cpab al 0 41f
-* est. wire
-cws1 s1 0 10f
-cwv1 v1 0 20f
+* wiring of the drawn integ1 core on these nets, from its extracted netlist (make layout)
+.include build/layout/integ1_wires.spice
 bfb1 fb1 0 v=v(v1)-v(vcm)+v(vcmi)
 lbr1 fb1 s1 1meg
 * break at the ota output: zero-volt series source and shunt current source, driven in turn

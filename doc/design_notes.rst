@@ -294,6 +294,41 @@ capacitors, so it compares against a device-only netlist that ``layout/devices.p
 the ip/ files; and the own rule scripts, as command benches of kind analog, check that the GDS
 labels every port of the netlist they are run for.
 
+Summing-side island on the extracted core
+-----------------------------------------
+
+The drift of the extracted core in the integrator bench is about 90 pA a period on Dp, the size of
+the charge errors that the KLU solver made on the s3 island, so the bench now checks charge
+conservation on the s1 island as the outstage bench does on s3. ``scalp/island.py`` reads the
+netlist that the run simulates (schematic or extracted), finds every capacitor with one plate on
+the island and every kit transistor with a terminal on it, and writes two ngspice scripts that
+the deck sources: one names the vectors to save, the other totals the island's charge and the
+static device currents into it. The island is s1 with both D top plates and, in each phase, the C
+top plate that joins them. It is read from 1.5 us after each early phase rises to 5 ns before it
+falls, where no switch on it changes state. The first run (``signoff sim signoff/scalp.toml integ1
+--corner tt``, extracted core) read a steady 26 pA short in every phase: the simulator's
+``rshunt`` of 1e12 draws about 0.36 pA from each of the island's 4 nodes and from the inner plate
+node of each of its 58 MIM units. With those counted the worst phase reads 3.9 pA over both input
+signs, and the project row ``summing_island_balance`` holds it at 40 pA, the s3 island's limit
+(0.25% of the drift row is 72 pA). The same run reads the drift as before under KLU (0.300%
+against 0.305%), so the drift of the extracted core is the circuit's and not the solver's.
+
+The deck now runs both input signs in one ngspice run (``alterparam`` and ``reset``), and its
+figures give each sign's drift and their split into a part that does not follow the sign
+(``drift_alpha_mv``) and a part that does (``drift_beta_mv``). The rows read the worse sign.
+
+OTA1's loop with the extracted wiring
+-------------------------------------
+
+The loop bench builds OTA1's ph1 loop from separate OTA, switch and MIM instances, so its wiring
+was an estimate (11 fF on s1, 20 fF on v1). ``make layout`` now extracts the drawn core
+(``signoff extract``) and ``scalp/wires.py`` writes the extracted wiring of s1, gl, dpt, dpb, cpr,
+cpl and v1 into ``build/layout/integ1_wires.spice``, which the loop bench includes in place of the
+estimates: couplings between these nets are kept, and the rest goes to ground. The extracted core
+puts 69 fF on s1, 44 fF on v1 and 82 fF on dpt. OTA1's phase margin reads 79.0, 83.2 and 78.0
+degrees at tt, slow and fast with it (``signoff sim signoff/scalp.toml loop --corner
+tt,slow,fast``), against 78.8, 83.5 and 77.7 with the estimates.
+
 Trimmed offset biased low at the slow corner: vcm read inside its own kick
 -------------------------------------------------------------------------
 

@@ -1,7 +1,8 @@
 integ1 core charge balance with a full-scale input, v1 near vcm
 
-* Every cell here is drawn or a kit cell: the phase functions, the bias devices and integ2's a
-* copies are written out flat from ip/phasegen.spice, ip/bias.spice and ip/integ2.spice.
+* Every cell here is drawn or a kit cell: the phase generator, the bias devices, integ2's a copies
+* and the switches that integ2 and the output stage hang on the phase lines are written out flat
+* from ip/phasegen.spice, ip/bias.spice, ip/integ2.spice and ip/outstage.spice.
 
 .param per=8333.33n
 .param fs={vdd < 1.19 ? 0.25 : 0.3}
@@ -10,12 +11,13 @@ integ1 core charge balance with a full-scale input, v1 near vcm
 
 vdd vdd 0 {vdd}
 
-* phases, run and copy selects from kit inverters; 0.2 ns source ramps
-* run rises at the start of period 1, selp with each odd clk rise and seln half a period later
+* phases, run and selects from kit inverters; 0.2 ns source ramps, early phases rising 0.5 ns
+* ahead of their main phase as in bench/phases.spice
+* run rises at the start of period 1, selp with each odd clk rise, seln and cfsel half a period later
 vph1n ph1n 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-100.2n} {per})
-vph1en ph1en 0 pulse({vdd} 0 49.9n 0.2n 0.2n {per/2-140.2n} {per})
+vph1en ph1en 0 pulse({vdd} 0 49.4n 0.2n 0.2n {per/2-139.7n} {per})
 vph2n ph2n 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-100.2n} {per})
-vph2en ph2en 0 pulse({vdd} 0 {per/2+49.9n} 0.2n 0.2n {per/2-140.2n} {per})
+vph2en ph2en 0 pulse({vdd} 0 {per/2+49.4n} 0.2n 0.2n {per/2-139.7n} {per})
 vrunn runn 0 pwl(0 {vdd} {per-0.1n} {vdd} {per+0.1n} 0)
 vselpn selpn 0 pulse({vdd} 0 {per-0.1n} 0.2n 0.2n {per-0.2n} {2*per})
 vselnn selnn 0 pulse({vdd} 0 {1.5*per-0.1n} 0.2n 0.2n {per-0.2n} {2*per})
@@ -26,6 +28,9 @@ xiph2e ph2e ph2en vdd 0 sg13g2_inv_4
 xirun run runn vdd 0 sg13g2_inv_1
 xiselp selp selpn vdd 0 sg13g2_inv_1
 xiseln seln selnn vdd 0 sg13g2_inv_1
+xicfsel cfsel selnn vdd 0 sg13g2_inv_1
+
+* each function is one gate and an inverter, the gate giving the complement
 
 * reset state
 xz z run vdd 0 sg13g2_inv_1
@@ -44,14 +49,16 @@ xe2i e2 e2_b vdd 0 sg13g2_inv_1
 * phase or reset
 xp1z p1z_b ph1 z vdd 0 sg13g2_nor2_1
 xp2z p2z_b ph2 z vdd 0 sg13g2_nor2_1
+xe1z e1z_b ph1e z vdd 0 sg13g2_nor2_1
 xp1zi p1z p1z_b vdd 0 sg13g2_inv_1
 xp2zi p2z p2z_b vdd 0 sg13g2_inv_1
+xe1zi e1z e1z_b vdd 0 sg13g2_inv_1
 
-* output park
+* output park, neither phase or reset
 xpk park_b p1_b p2_b vdd 0 sg13g2_nand2_1
 xpki park park_b vdd 0 sg13g2_inv_1
 
-* positive-half copies
+* positive-half copies: copy 0 samples while selp is low and delivers while it is high
 xselp selp_b selp vdd 0 sg13g2_inv_1
 xps0 ap0s p1_b selp vdd 0 sg13g2_nor2_1
 xps1 ap1s p1_b selp_b vdd 0 sg13g2_nor2_1
@@ -66,7 +73,7 @@ xpz1 ap1dz_b p1 selp_b z vdd 0 sg13g2_a21oi_1
 xpz0i ap0dz ap0dz_b vdd 0 sg13g2_inv_1
 xpz1i ap1dz ap1dz_b vdd 0 sg13g2_inv_1
 
-* negative-half copies
+* negative-half copies, the same on ph2 and seln
 xseln seln_b seln vdd 0 sg13g2_inv_1
 xns0 an0s p2_b seln vdd 0 sg13g2_nor2_1
 xns1 an1s p2_b seln_b vdd 0 sg13g2_nor2_1
@@ -80,6 +87,18 @@ xnz0 an0dz_b p2 seln z vdd 0 sg13g2_a21oi_1
 xnz1 an1dz_b p2 seln_b z vdd 0 sg13g2_a21oi_1
 xnz0i an0dz an0dz_b vdd 0 sg13g2_inv_1
 xnz1i an1dz an1dz_b vdd 0 sg13g2_inv_1
+
+* feedback capacitors: the held one stays on through the gap, the clear runs only inside phases.
+* While running cfbon equals cfsel and cfaon its inverse, and in reset z sets both clears anyway.
+xfa cfaon_b cfsel run vdd 0 sg13g2_nand2b_1
+xfb cfbon_b cfsel run vdd 0 sg13g2_nand2_1
+xfai cfaon cfaon_b vdd 0 sg13g2_inv_1
+xfbi cfbon cfbon_b vdd 0 sg13g2_inv_1
+xph ph12 ph1 ph2 vdd 0 sg13g2_or2_1
+xca cfaclr_b ph12 cfbon z vdd 0 sg13g2_a21oi_1
+xcb cfbclr_b ph12 cfaon z vdd 0 sg13g2_a21oi_1
+xcai cfaclr cfaclr_b vdd 0 sg13g2_inv_1
+xcbi cfbclr cfbclr_b vdd 0 sg13g2_inv_1
 
 * est. wire, 3 fF on each control net
 cwz z 0 3f
@@ -96,6 +115,8 @@ cwp1z p1z 0 3f
 cwp1z_b p1z_b 0 3f
 cwp2z p2z 0 3f
 cwp2z_b p2z_b 0 3f
+cwe1z e1z 0 3f
+cwe1z_b e1z_b 0 3f
 cwpark park 0 3f
 cwpark_b park_b 0 3f
 cwap0s ap0s 0 3f
@@ -122,6 +143,14 @@ cwan0dz an0dz 0 3f
 cwan0dz_b an0dz_b 0 3f
 cwan1dz an1dz 0 3f
 cwan1dz_b an1dz_b 0 3f
+cwcfaon cfaon 0 3f
+cwcfaon_b cfaon_b 0 3f
+cwcfbon cfbon 0 3f
+cwcfbon_b cfbon_b 0 3f
+cwcfaclr cfaclr 0 3f
+cwcfaclr_b cfaclr_b 0 3f
+cwcfbclr cfbclr 0 3f
+cwcfbclr_b cfbclr_b 0 3f
 
 * bias from 1 ua
 ib vdd ibias dc 1u
@@ -224,6 +253,51 @@ xsan1r an1r an1se vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xdan1r an1r an0se s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
 xdan1ln an1l an1dz vcm 0 sg13_lv_nmos w=1u l=1u ng=1
 xdan1lp an1l an1dz_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+
+* integ2's switches on the shared phase lines, each channel tied to the level it carries in the
+* filter: summing side at s2, reset side at vret, signal side at v2 or vcm
+xrs2 s2 z s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xpark2n v2 park v2 0 sg13_lv_nmos w=1u l=1u ng=1
+xpark2p v2 park_b v2 vdd sg13_lv_pmos w=4u l=1u ng=1
+xsbpt s2 e1 s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xsbpbn v2 p1 v2 0 sg13_lv_nmos w=1u l=1u ng=1
+xsbpbp v2 p1_b v2 vdd sg13_lv_pmos w=4u l=1u ng=1
+xrbpt vret z vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xrbpbn vcm z vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrbpbp vcm z_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+xsbnt s2 e2 s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xsbnbn v2 p2 v2 0 sg13_lv_nmos w=1u l=1u ng=1
+xsbnbp v2 p2_b v2 vdd sg13_lv_pmos w=4u l=1u ng=1
+xrbnt vret z vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xrbnbn vcm z vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrbnbp vcm z_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+xsfpln v2 p1 v2 0 sg13_lv_nmos w=1u l=1u ng=1
+xsfplp v2 p1_b v2 vdd sg13_lv_pmos w=4u l=1u ng=1
+xsfpr s2 e1 s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xrfpln vcm p2z vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrfplp vcm p2z_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+xrfpr vret p2z vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xsfnln v2 p2 v2 0 sg13_lv_nmos w=1u l=1u ng=1
+xsfnlp v2 p2_b v2 vdd sg13_lv_pmos w=4u l=1u ng=1
+xsfnr s2 e2 s2 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xrfnln vcm p1z vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrfnlp vcm p1z_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+xrfnr vret p1z vret 0 sg13_lv_nmos w=1u l=0.5u ng=1
+
+* the output stage's switches on the same lines, s3 and xfer near vret, cf bottoms at vcm
+xrxfer vret e1z vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsxfer vret e2 vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xdxfer vret e2_b vret 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsela sela cfbon selb vdd 0 sg13g2_nor2_1
+xselb selb cfbon_b sela vdd 0 sg13g2_nor2_1
+xsela_b sela_b sela vdd 0 sg13g2_inv_1
+xselb_b selb_b selb vdd 0 sg13g2_inv_1
+xrcfat vret cfaclr vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrcfabn vcm cfaclr vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrcfabp vcm cfaclr_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
+xrcfbt vret cfbclr vret 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrcfbbn vcm cfbclr vcm 0 sg13_lv_nmos w=1u l=1u ng=1
+xrcfbbp vcm cfbclr_b vcm vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * est. plate of the a copies, and wire of v1 between the two integrators
 cpap0t ap0r 0 1f

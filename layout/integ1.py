@@ -15,30 +15,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # switch bank, one row per switch of ip/integ1.spice
 # kind tgate: nmos of wn and pmos of wp, gate on the nmos and gate_b on the pmos
 # kind nmos or pmos: one device of wn or wp, gate_b unused (None)
-# a and b are the two channel ends (drain, source of the schematic)
+# a and b are the two channel ends (drain, source of the schematic), a on the strip away from the gate
 SWITCHES = [
     # name    kind     wn   wp    l    a      b       gate    gate_b
     ("xrs1",  "nmos",  1.0, None, 0.5, "s1",  "vret", "z",    None),
     ("xpark", "tgate", 1.0, 4.0,  1.0, "v1",  "vcm",  "park", "park_b"),
     ("xsgin", "tgate", 0.3, 1.2,  0.5, "gl",  "vin",  "p1",   "p1_b"),
     ("xsgcm", "tgate", 0.3, 1.2,  0.5, "gl",  "vcm",  "p2z",  "p2z_b"),
-    ("xsdpt", "nmos",  1.0, None, 0.5, "dpt", "s1",   "e1",   None),
+    ("xsdpt", "nmos",  1.0, None, 0.5, "s1",  "dpt",  "e1",   None),
     ("xsdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "v1",   "p1",   "p1_b"),
     ("xrdpt", "nmos",  1.0, None, 0.5, "dpt", "vret", "z",    None),
     ("xrdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "vcm",  "z",    "z_b"),
-    ("xsdnt", "nmos",  1.0, None, 0.5, "dnt", "s1",   "e2",   None),
+    ("xsdnt", "nmos",  1.0, None, 0.5, "s1",  "dnt",  "e2",   None),
     ("xsdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "v1",   "p2",   "p2_b"),
     ("xrdnt", "nmos",  1.0, None, 0.5, "dnt", "vret", "z",    None),
     ("xrdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "vcm",  "z",    "z_b"),
     ("xscpl", "tgate", 1.0, 4.0,  1.0, "cpl", "v2",   "p1",   "p1_b"),
-    ("xscpr", "nmos",  1.0, None, 0.5, "cpr", "s1",   "e1",   None),
+    ("xscpr", "nmos",  1.0, None, 0.5, "s1",  "cpr",  "e1",   None),
     ("xrcpl", "tgate", 1.0, 4.0,  1.0, "cpl", "vcm",  "p2z",  "p2z_b"),
     ("xrcpr", "nmos",  1.0, None, 0.5, "cpr", "vret", "p2z",  None),
     ("xscnl", "tgate", 1.0, 4.0,  1.0, "cnl", "v2",   "p2",   "p2_b"),
-    ("xscnr", "nmos",  1.0, None, 0.5, "cnr", "s1",   "e2",   None),
+    ("xscnr", "nmos",  1.0, None, 0.5, "s1",  "cnr",  "e2",   None),
     ("xrcnl", "tgate", 1.0, 4.0,  1.0, "cnl", "vcm",  "p1z",  "p1z_b"),
     ("xrcnr", "nmos",  1.0, None, 0.5, "cnr", "vret", "p1z",  None),
 ]
+
+# Slots of the switch bank from the left. The negative half is the mirror image of the positive
+# half about the centre slot (xrs1), devices flipped, so that each pair of phase lines can share a
+# track row split at the centre and both halves see the same risers, crossings and neighbours.
+# The slot opposite xsgcm stays empty because G's two switches both sit on positive-half lines, and
+# the slots beside xrs1 stay empty so that its s1 riser is as far from p1 as from p2.
+BANK = ["xrcpl", "xscpl", "xrcpr", "xscpr", "xrdpb", "xsdpb", "xrdpt", "xsdpt", "xsgcm", "xsgin", None,
+        "xrs1",
+        None, "xpark", None, "xsdnt", "xrdnt", "xsdnb", "xrdnb", "xscnr", "xrcnr", "xscnl", "xrcnl"]
+CENTRE_SLOT = BANK.index("xrs1")
 
 # ota1 of ip/ota.spice on integ1's nets, inp = vcmi, inn = s1, out = v1
 # the input pair is split in halves placed m1 m2 m2 m1 in a well of their own
@@ -73,18 +83,21 @@ ARRAY = [
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
 # Track field, from the pmos row down. Each plate net of Cp, Cn, Dp and Dn sits between grounded shield
-# tracks in the place of its twin of the other half and over the same span, so that both halves see
-# equal wiring. The phase lines are shielded from each other too, because a complementary pair side by
-# side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the array, so
-# their Metal5 exits cross no summing-side track. gl runs one empty slot from s1, which brings G's
-# coupling to the summing side up to the coupling that Cp and Cn get from their own wiring.
+# tracks over the same span as its twin of the other half, and each pair lies on the same side of s1,
+# so the risers of both halves cross s1 alike. gl runs right beside s1 with no shield between, because
+# that coupling adds to G as Cp's and Cn's own wiring adds to them. With a shield between them the drift
+# that follows the input sign rose to 0.34% at tt in the whole filter. A pair of phase lines
+# (left|right) shares one track row split at the bank's centre, the positive half's line on the left,
+# with mirrored spans. The phase rows are shielded from each other too, because a complementary pair
+# side by side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the
+# array, so their Metal5 exits cross no summing-side track.
 TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
                "shield", "dpb", "shield", "cpl", "shield", "cnl", "shield", "dnb", "shield",
                "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
-               "shield", "dpt", "shield", "cpr", "shield", "s1", "space", "gl", "shield", "cnr", "shield", "dnt", "shield",
-               "ota.x", "ota.f1", "ota.f2",
-               "shield", "e1", "shield", "e2", "shield", "p1", "shield", "p2", "shield", "p1_b", "shield", "p2_b", "shield",
-               "p1z", "shield", "p2z", "shield", "p1z_b", "shield", "p2z_b", "shield", "vss"]
+               "shield", "dpt", "shield", "dnt", "shield", "cpr", "shield", "cnr", "shield", "s1", "gl",
+               "shield", "ota.x", "ota.f1", "ota.f2",
+               "shield", "e1|e2", "shield", "p1|p2", "shield", "p1_b|p2_b", "shield", "p2z|p1z", "shield",
+               "p2z_b|p1z_b", "shield", "vss"]
 MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
 
 LAYERS = {
@@ -170,18 +183,22 @@ def um(value):
 
 # transistors
 
-def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder):
+def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder, centre=None, flip=False):
     """One PCell with its gate bar, contact and straps on the channel side of the row.
 
-    nets = (gate, even strips, odd strips). Returns the x extent of the device.
+    nets = (gate, even strips, odd strips). Returns the x extent of the device. With centre given the
+    active area is centred there and x is ignored. flip swaps the strap depths of the two parities,
+    which with the gate on the other side draws the mirror image of a single-finger device.
     """
     device = pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, folder)
     cells[device.name] = device
     finger = round(w / ng, 4)
     toward = -1 if kind == "pmos" else 1
     origin_y = edge if kind == "pmos" else edge - finger
-    core.cell.add(gdstk.Reference(device, (x, origin_y)))
     active = shapes(device, "activ")[0]
+    if centre is not None:
+        x = centre - (active[0][0] + active[1][0]) / 2
+    core.cell.add(gdstk.Reference(device, (x, origin_y)))
     left, right = x + active[0][0], x + active[1][0]
     strips = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "m1")]
     fingers = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "poly")]
@@ -202,7 +219,7 @@ def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder):
     core.risers.append((nets[0], contact_x, at(0.48)))
 
     # strips to their straps
-    for parity, depth in ((0, 1.16), (1, 2.06)):
+    for parity, depth in ((0, 2.06), (1, 1.16)) if flip else ((0, 1.16), (1, 2.06)):
         own = strips[parity::2]
         for x0, x1 in own:
             middle = (x0 + x1) / 2
@@ -393,27 +410,43 @@ def build(out, folder, schematic):
 
     # nmos row (channel above), pmos row (channel below)
     nmos_edge = 0.0
-    switch_x = [2.0 + COLUMN * i for i in range(len(SWITCHES))]
+    switch_x = [2.0 + COLUMN * i for i in range(len(BANK))]
+    centre_x = switch_x[CENTRE_SLOT]
     low, high = 1e9, -1e9
     pmos_groups = {}
+    rows = {row[0]: row for row in SWITCHES}
+    placed = [name for name in BANK if name]
+    if sorted(placed) != sorted(rows):
+        raise SystemExit("the bank's slots and the switch table differ")
 
     # nets and their tracks come from the tables, so the rows are placed after the channel height is known
     nets = {net for row in SWITCHES for net in row[5:] if net} | {net for row in OTA for net in row[5:]}
     nets |= {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()}
-    order = [f"{net}.{i}" if net in ("shield", "space") else net for i, net in enumerate(TRACK_ORDER)
-             if net in ("shield", "space") or net in nets]
-    order += sorted(nets - set(TRACK_ORDER))
+    splits = [tuple(entry.split("|")) for entry in TRACK_ORDER if "|" in entry]
+    listed = {net for entry in TRACK_ORDER for net in entry.split("|")}
+    order = [f"{entry}.{i}" if entry in ("shield", "space") else entry for i, entry in enumerate(TRACK_ORDER)
+             if entry in ("shield", "space") or any(net in nets for net in entry.split("|"))]
+    order += sorted(nets - listed)
     channel_bottom = nmos_edge + 2.8
-    track_y = {net: channel_bottom + TRACK_PITCH * (len(order) - 1 - i) for i, net in enumerate(order)}
+    track_y = {}
+    for i, entry in enumerate(order):
+        for net in entry.split("|"):
+            track_y[net] = channel_bottom + TRACK_PITCH * (len(order) - 1 - i)
     pmos_edge = channel_bottom + TRACK_PITCH * (len(order) - 1) + 2.8
 
-    for x, (name, kind, wn, wp, l, a, b, gate, gate_b) in zip(switch_x, SWITCHES):
+    for slot, name in enumerate(BANK):
+        if name is None:
+            continue
+        _, kind, wn, wp, l, a, b, gate, gate_b = rows[name]
+        flip = slot > CENTRE_SLOT
+        strips = (b, a) if flip else (a, b)
         if kind in ("tgate", "nmos"):
-            span = transistor(core, "nmos", wn, l, 1, x, nmos_edge, (gate, a, b), "right", cells, folder)
+            span = transistor(core, "nmos", wn, l, 1, None, nmos_edge, (gate,) + strips,
+                              "left" if flip else "right", cells, folder, centre=switch_x[slot], flip=flip)
             low, high = min(low, span[0]), max(high, span[1])
         if kind in ("tgate", "pmos"):
-            span = transistor(core, "pmos", wp, l, 1, x, pmos_edge, (gate_b if kind == "tgate" else gate, a, b),
-                              "left", cells, folder)
+            span = transistor(core, "pmos", wp, l, 1, None, pmos_edge, (gate_b if kind == "tgate" else gate,) + strips,
+                              "right" if flip else "left", cells, folder, centre=switch_x[slot], flip=flip)
             pmos_groups.setdefault("vdd", []).append(span)
         if kind not in ("tgate", "nmos", "pmos"):
             raise SystemExit(f"{name}: unknown switch kind {kind}")
@@ -477,6 +510,17 @@ def build(out, folder, schematic):
     for first, second in MIRRORED:
         both = reach[first] + reach[second]
         reach[first] = reach[second] = [min(both), max(both)]
+
+    # split rows: each half's segment is the mirror image of the other's, and they stay apart at the centre
+    for left, right in splits:
+        if left not in reach or right not in reach:
+            raise SystemExit(f"split row {left}|{right} lacks a half")
+        start = min(min(reach[left]), 2 * centre_x - max(reach[right]))
+        end = max(max(reach[left]), 2 * centre_x - min(reach[right]))
+        if end + 0.55 > centre_x:
+            raise SystemExit(f"{left} reaches {end:.2f}, over the centre of its split row at {centre_x:.2f}")
+        reach[left] = [start, end]
+        reach[right] = [2 * centre_x - end, 2 * centre_x - start]
 
     # shields, tied to vss by a Metal3 strap left of every riser
     shields = [net for net in order if net.startswith("shield.")]

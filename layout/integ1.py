@@ -84,21 +84,25 @@ PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cp
 
 # Track field, from the pmos row down. Each plate net of Cp, Cn, Dp and Dn sits between grounded shield
 # tracks over the same span as its twin of the other half, and each pair lies on the same side of s1,
-# so the risers of both halves cross s1 alike. gl runs right beside s1 with no shield between, because
-# that coupling adds to G as Cp's and Cn's own wiring adds to them. With a shield between them the drift
-# that follows the input sign rose to 0.34% at tt in the whole filter. A pair of phase lines
-# (left|right) shares one track row split at the bank's centre, the positive half's line on the left,
-# with mirrored spans. The phase rows are shielded from each other too, because a complementary pair
-# side by side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the
-# array, so their Metal5 exits cross no summing-side track.
+# so the risers of both halves cross s1 alike. s1 has a shield on each side, and gl sits above s1 so
+# that its Metal5 exits end before they reach s1's exit stacks. A pair of phase lines (left|right)
+# shares one track row split at the bank's centre, the positive half's line on the left, with
+# mirrored spans. The phase rows are shielded from each other too, because a complementary pair side
+# by side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the array,
+# so their Metal5 exits cross no summing-side track.
 TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
                "shield", "dpb", "shield", "cpl", "shield", "cnl", "shield", "dnb", "shield",
                "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
-               "shield", "dpt", "shield", "dnt", "shield", "cpr", "shield", "cnr", "shield", "s1", "gl",
+               "shield", "dpt", "shield", "dnt", "shield", "cpr", "shield", "cnr", "shield", "gl", "shield", "s1",
                "shield", "ota.x", "ota.f1", "ota.f2",
                "shield", "e1|e2", "shield", "p1|p2", "shield", "p1_b|p2_b", "shield", "p2z|p1z", "shield",
                "p2z_b|p1z_b", "shield", "vss"]
 MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
+# gl widens into the shield row beside s1 over this length (um), left of the switch bank. G needs
+# about 1.6 fF more coupling between its plates' wiring than Cp and Cn get from theirs for the charge
+# to balance in the whole filter (0.19 mV a period of drift that follows the input sign at tt without
+# it), and this trims it without touching the mirrored wiring.
+GL_TRIM = 16.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -307,13 +311,21 @@ def array(core, base, cells, folder):
         if row < rows:
             bridge_up(-1, row)
             bridge_up(columns, row)
-    tie_x = 5 * PITCH - GAP / 2
+    tie_x = 6 * PITCH - GAP / 2
     ring_y = base - PITCH + UNIT / 2
     core.square("tv1", tie_x, ring_y, 0.21)
     core.box("m5", tie_x - 0.5, ring_y, tie_x + 0.5, ring_y - 2)
     exits.append(("vss", "m5", tie_x, ring_y - 2))
 
-    # full rows of D units
+    # Every exit of the negative half is the mirror image of the positive half's about the array's
+    # centre line, so that both halves' plates pass the same units and lines
+    middle_x = (columns - 1) / 2 * PITCH + UNIT / 2
+
+    def mirror(x):
+        return 2 * middle_x - x
+
+    # full rows of D units, joined by the lines in the two gaps beside the centre column
+    centre_gap = {"P": gap_x(columns // 2), "N": tuple(mirror(x) for x in gap_x(columns // 2))}
     for row in range(rows):
         letters = set(ARRAY[rows - 1 - row])
         if len(letters) != 1:
@@ -322,19 +334,10 @@ def array(core, base, cells, folder):
         for column in range(columns - 1):
             bridge_right(column, row)
         middle = base + row * PITCH + UNIT / 2
-        if letter == "P":
-            tm2_x, m4_x = gap_x(columns - 1)
-            core.stack(tm2_x, middle, "tm1", "tm2")
-            core.square("v4", m4_x, middle, 0.095)
-        else:
-            last = (columns - 1) * PITCH
-            core.box("tm1", last + UNIT - 0.08, middle - 2, last + UNIT + 3.1, middle + 2)
-            core.box("m5", last + UNIT + 0.6, middle - 2, last + UNIT + 3.9, middle + 2)
-            tm2_x, m4_x = gap_x(columns)
-            core.stack(tm2_x, middle, "tm1", "tm2")
-            core.square("v4", m4_x, middle, 0.095)
-    top_lines = {"P": gap_x(columns - 1), "N": gap_x(columns)}
-    for letter, (tm2_x, m4_x) in top_lines.items():
+        tm2_x, m4_x = centre_gap[letter]
+        core.stack(tm2_x, middle, "tm1", "tm2")
+        core.square("v4", m4_x, middle, 0.095)
+    for letter, (tm2_x, m4_x) in centre_gap.items():
         used = [row for row in range(rows) if ARRAY[rows - 1 - row] == letter * columns]
         highest = base + max(used) * PITCH + UNIT / 2
         core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, highest + 1)
@@ -342,30 +345,49 @@ def array(core, base, cells, folder):
         exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
         exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
 
-    # centre row: pairs joined by nested TM2 (top) and M3 (bottom) lines
+    # Centre row: each unit of Cp, G and Cn leaves sideways on its own TM2 (top) and M3 (bottom) line,
+    # the left units to the left past the ring and the right units to the right, and the lines drop
+    # outside the ring. G's line runs through the row and Cp's and Cn's in the row gaps below and
+    # above it, all from over the innermost unit, so G has Cp on one side and Cn on the other over the
+    # same run. Each bottom line runs under its own top line, so the lines add the same top-to-bottom
+    # coupling to G, Cp and Cn.
     middle_row = [row for row in range(rows) if len(set(ARRAY[rows - 1 - row])) > 1]
     if len(middle_row) != 1:
         raise SystemExit("the array must hold exactly one mixed row")
     row = middle_row[0]
     letters = ARRAY[rows - 1 - row]
     y_centre = base + row * PITCH + UNIT / 2
-    pairs = sorted({letter for letter in letters if letter != "X"}, key=lambda letter: -letters.index(letter))
-    for depth, letter in enumerate(pairs):
-        first, last = letters.index(letter), letters.rindex(letter)
-        line_y = y_centre - 4 + 4 * depth
-        tm2_x, m4_x = gap_x(first)
-        x_last = centre(last, row)[0]
-        core.box("tm2", tm2_x - 1, line_y - 1, x_last + 1, line_y + 1)
-        core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, line_y + 1)
-        core.box("m3", m4_x - 0.25, line_y - 0.25, x_last + 0.25, line_y + 0.25)
-        core.box("m4", m4_x - 0.25, base - PITCH - 2.6, m4_x + 0.25, line_y + 0.25)
-        core.square("v3", m4_x, line_y, 0.095)
-        for column in (first, last):
+    side_order = ["A", "G", "B"]
+    if sorted(side_order) != sorted({letter for letter in letters if letter != "X"}):
+        raise SystemExit("the centre row must hold Cp, G and Cn units only, beside its dummies")
+    inner = max(letters.index(letter) for letter in side_order)
+    for depth, letter in enumerate(side_order):
+        line_y = y_centre + (depth - 1) * PITCH / 2
+        land_y = y_centre + (depth - 1) * 4
+        drop_x = -PITCH - 3.3 - 6 * depth
+        start = centre(inner, row)[0]
+        for flip in (False, True):
+            place = mirror if flip else (lambda x: x)
+            inward = -1 if flip else 1
+            column = letters.rindex(letter) if flip else letters.index(letter)
+            x_drop, x_start = place(drop_x), place(start)
             x = centre(column, row)[0]
-            core.stack(x, line_y, "tm1", "tm2")
-            core.stack(x, line_y, "m3", "m5")
-        exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
-        exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
+            low, high = min(line_y, land_y), max(line_y, land_y)
+
+            # top plate
+            core.box("tm2", x_drop - inward, line_y - 1, x_start + inward, line_y + 1)
+            core.box("tm2", x_drop - 1, base - PITCH, x_drop + 1, line_y + 1)
+            core.box("tm2", x - 1, low - 1, x + 1, high + 1)
+            core.stack(x, land_y, "tm1", "tm2")
+
+            # bottom plate, under the top plate's lines
+            core.box("m3", x_drop - 0.25 * inward, line_y - 0.25, x_start + 0.25 * inward, line_y + 0.25)
+            core.box("m3", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
+            core.box("m4", x_drop - 0.25, base - PITCH - 2.6, x_drop + 0.25, line_y + 0.25)
+            core.square("v3", x_drop, line_y, 0.095)
+            core.stack(x, land_y, "m3", "m5")
+            exits.append((PLATES[letter][0], "tm2", x_drop, base - PITCH))
+            exits.append((PLATES[letter][1], "m4", x_drop, base - PITCH - 2.6))
 
     # dummies of the centre row: the outer ones join the ring, the inner one is shorted and tied under the array
     for column, letter in enumerate(letters):
@@ -525,9 +547,21 @@ def build(out, folder, schematic):
     # shields, tied to vss by a Metal3 strap left of every riser
     shields = [net for net in order if net.startswith("shield.")]
     strap_x = min(x for _, x, _ in core.risers) - 1.2
+    left = min(strap_x, min(x for xs in reach.values() for x in xs))
     right = max(x for xs in reach.values() for x in xs)
+    trim = order[order.index("gl") + 1]
+    if not trim.startswith("shield.") or order[order.index("gl") + 2] != "s1":
+        raise SystemExit("gl, a shield and s1 must follow each other in the track field")
+    trim_end = strap_x - 1.0
+    trim_start = trim_end - GL_TRIM
     for net in shields:
-        core.box("m4", strap_x - 0.4, track_y[net] - TRACK_WIDTH / 2, right + 0.4, track_y[net] + TRACK_WIDTH / 2)
+        y0, y1 = track_y[net] - TRACK_WIDTH / 2, track_y[net] + TRACK_WIDTH / 2
+        if net == trim:
+            core.box("m4", left - 0.4, y0, trim_start - 0.5, y1)
+            core.box("m4", trim_end + 0.5, y0, right + 0.4, y1)
+            core.box("m4", trim_start, y0, trim_end, track_y["gl"] + TRACK_WIDTH / 2)
+        else:
+            core.box("m4", left - 0.4, y0, right + 0.4, y1)
         core.square("v3", strap_x, track_y[net], 0.095)
     lowest = track_y["vss"]
     core.box("m3", strap_x - RISER / 2, lowest - 0.15, strap_x + RISER / 2, max(track_y[net] for net in shields) + 0.15)

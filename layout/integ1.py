@@ -15,30 +15,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # switch bank, one row per switch of ip/integ1.spice
 # kind tgate: nmos of wn and pmos of wp, gate on the nmos and gate_b on the pmos
 # kind nmos or pmos: one device of wn or wp, gate_b unused (None)
-# a and b are the two channel ends (drain, source of the schematic)
+# a and b are the two channel ends (drain, source of the schematic), a on the strip away from the gate
 SWITCHES = [
     # name    kind     wn   wp    l    a      b       gate    gate_b
     ("xrs1",  "nmos",  1.0, None, 0.5, "s1",  "vret", "z",    None),
     ("xpark", "tgate", 1.0, 4.0,  1.0, "v1",  "vcm",  "park", "park_b"),
     ("xsgin", "tgate", 0.3, 1.2,  0.5, "gl",  "vin",  "p1",   "p1_b"),
     ("xsgcm", "tgate", 0.3, 1.2,  0.5, "gl",  "vcm",  "p2z",  "p2z_b"),
-    ("xsdpt", "nmos",  1.0, None, 0.5, "dpt", "s1",   "e1",   None),
+    ("xsdpt", "nmos",  1.0, None, 0.5, "s1",  "dpt",  "e1",   None),
     ("xsdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "v1",   "p1",   "p1_b"),
     ("xrdpt", "nmos",  1.0, None, 0.5, "dpt", "vret", "z",    None),
     ("xrdpb", "tgate", 1.0, 4.0,  1.0, "dpb", "vcm",  "z",    "z_b"),
-    ("xsdnt", "nmos",  1.0, None, 0.5, "dnt", "s1",   "e2",   None),
+    ("xsdnt", "nmos",  1.0, None, 0.5, "s1",  "dnt",  "e2",   None),
     ("xsdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "v1",   "p2",   "p2_b"),
     ("xrdnt", "nmos",  1.0, None, 0.5, "dnt", "vret", "z",    None),
     ("xrdnb", "tgate", 1.0, 4.0,  1.0, "dnb", "vcm",  "z",    "z_b"),
     ("xscpl", "tgate", 1.0, 4.0,  1.0, "cpl", "v2",   "p1",   "p1_b"),
-    ("xscpr", "nmos",  1.0, None, 0.5, "cpr", "s1",   "e1",   None),
+    ("xscpr", "nmos",  1.0, None, 0.5, "s1",  "cpr",  "e1",   None),
     ("xrcpl", "tgate", 1.0, 4.0,  1.0, "cpl", "vcm",  "p2z",  "p2z_b"),
     ("xrcpr", "nmos",  1.0, None, 0.5, "cpr", "vret", "p2z",  None),
     ("xscnl", "tgate", 1.0, 4.0,  1.0, "cnl", "v2",   "p2",   "p2_b"),
-    ("xscnr", "nmos",  1.0, None, 0.5, "cnr", "s1",   "e2",   None),
+    ("xscnr", "nmos",  1.0, None, 0.5, "s1",  "cnr",  "e2",   None),
     ("xrcnl", "tgate", 1.0, 4.0,  1.0, "cnl", "vcm",  "p1z",  "p1z_b"),
     ("xrcnr", "nmos",  1.0, None, 0.5, "cnr", "vret", "p1z",  None),
 ]
+
+# Slots of the switch bank from the left. The negative half is the mirror image of the positive
+# half about the centre slot (xrs1), devices flipped, so that each pair of phase lines can share a
+# track row split at the centre and both halves see the same risers, crossings and neighbours.
+# The slot opposite xsgcm stays empty because G's two switches both sit on positive-half lines, and
+# the slots beside xrs1 stay empty so that its s1 riser is as far from p1 as from p2.
+BANK = ["xrcpl", "xscpl", "xrcpr", "xscpr", "xrdpb", "xsdpb", "xrdpt", "xsdpt", "xsgcm", "xsgin", None,
+        "xrs1",
+        None, "xpark", None, "xsdnt", "xrdnt", "xsdnb", "xrdnb", "xscnr", "xrcnr", "xscnl", "xrcnl"]
+CENTRE_SLOT = BANK.index("xrs1")
 
 # ota1 of ip/ota.spice on integ1's nets, inp = vcmi, inn = s1, out = v1
 # the input pair is split in halves placed m1 m2 m2 m1 in a well of their own
@@ -73,19 +83,26 @@ ARRAY = [
 PLATES = {"P": ("dpt", "dpb"), "N": ("dnt", "dnb"), "G": ("s1", "gl"), "A": ("cpr", "cpl"), "B": ("cnr", "cnl")}
 
 # Track field, from the pmos row down. Each plate net of Cp, Cn, Dp and Dn sits between grounded shield
-# tracks in the place of its twin of the other half and over the same span, so that both halves see
-# equal wiring. The phase lines are shielded from each other too, because a complementary pair side by
-# side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the array, so
-# their Metal5 exits cross no summing-side track. gl runs one empty slot from s1, which brings G's
-# coupling to the summing side up to the coupling that Cp and Cn get from their own wiring.
+# tracks over the same span as its twin of the other half, and each pair lies on the same side of s1,
+# so the risers of both halves cross s1 alike. s1 has a shield on each side, and gl sits above s1 so
+# that its Metal5 exits end before they reach s1's exit stacks. A pair of phase lines (left|right)
+# shares one track row split at the bank's centre, the positive half's line on the left, with
+# mirrored spans. The phase rows are shielded from each other too, because a complementary pair side
+# by side slowed one half's edges more than the other's. Bottom-plate tracks are nearest the array,
+# so their Metal5 exits cross no summing-side track.
 TRACK_ORDER = ["vdd", "ota.tail", "ota.p1", "ota.p2", "v1", "vin", "v2",
                "shield", "dpb", "shield", "cpl", "shield", "cnl", "shield", "dnb", "shield",
                "vcm", "vbp", "vcp", "vcn", "vbn", "vret", "vcmi",
-               "shield", "dpt", "shield", "cpr", "shield", "s1", "space", "gl", "shield", "cnr", "shield", "dnt", "shield",
-               "ota.x", "ota.f1", "ota.f2",
-               "shield", "e1", "shield", "e2", "shield", "p1", "shield", "p2", "shield", "p1_b", "shield", "p2_b", "shield",
-               "p1z", "shield", "p2z", "shield", "p1z_b", "shield", "p2z_b", "shield", "vss"]
+               "shield", "dpt", "shield", "dnt", "shield", "cpr", "shield", "cnr", "shield", "gl", "shield", "s1",
+               "shield", "ota.x", "ota.f1", "ota.f2",
+               "shield", "e1|e2", "shield", "p1|p2", "shield", "p1_b|p2_b", "shield", "p2z|p1z", "shield",
+               "p2z_b|p1z_b", "shield", "vss"]
 MIRRORED = [("dpb", "dnb"), ("cpl", "cnl"), ("dpt", "dnt"), ("cpr", "cnr")]
+# gl widens into the shield row beside s1 over this length (um), left of the switch bank. G needs
+# about 1.6 fF more coupling between its plates' wiring than Cp and Cn get from theirs for the charge
+# to balance in the whole filter (0.19 mV a period of drift that follows the input sign at tt without
+# it), and this trims it without touching the mirrored wiring.
+GL_TRIM = 16.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -170,18 +187,22 @@ def um(value):
 
 # transistors
 
-def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder):
+def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder, centre=None, flip=False):
     """One PCell with its gate bar, contact and straps on the channel side of the row.
 
-    nets = (gate, even strips, odd strips). Returns the x extent of the device.
+    nets = (gate, even strips, odd strips). Returns the x extent of the device. With centre given the
+    active area is centred there and x is ignored. flip swaps the strap depths of the two parities,
+    which with the gate on the other side draws the mirror image of a single-finger device.
     """
     device = pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, folder)
     cells[device.name] = device
     finger = round(w / ng, 4)
     toward = -1 if kind == "pmos" else 1
     origin_y = edge if kind == "pmos" else edge - finger
-    core.cell.add(gdstk.Reference(device, (x, origin_y)))
     active = shapes(device, "activ")[0]
+    if centre is not None:
+        x = centre - (active[0][0] + active[1][0]) / 2
+    core.cell.add(gdstk.Reference(device, (x, origin_y)))
     left, right = x + active[0][0], x + active[1][0]
     strips = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "m1")]
     fingers = [(x + box[0][0], x + box[1][0]) for box in shapes(device, "poly")]
@@ -202,7 +223,7 @@ def transistor(core, kind, w, l, ng, x, edge, nets, gate_side, cells, folder):
     core.risers.append((nets[0], contact_x, at(0.48)))
 
     # strips to their straps
-    for parity, depth in ((0, 1.16), (1, 2.06)):
+    for parity, depth in ((0, 2.06), (1, 1.16)) if flip else ((0, 1.16), (1, 2.06)):
         own = strips[parity::2]
         for x0, x1 in own:
             middle = (x0 + x1) / 2
@@ -290,13 +311,21 @@ def array(core, base, cells, folder):
         if row < rows:
             bridge_up(-1, row)
             bridge_up(columns, row)
-    tie_x = 5 * PITCH - GAP / 2
+    tie_x = 6 * PITCH - GAP / 2
     ring_y = base - PITCH + UNIT / 2
     core.square("tv1", tie_x, ring_y, 0.21)
     core.box("m5", tie_x - 0.5, ring_y, tie_x + 0.5, ring_y - 2)
     exits.append(("vss", "m5", tie_x, ring_y - 2))
 
-    # full rows of D units
+    # Every exit of the negative half is the mirror image of the positive half's about the array's
+    # centre line, so that both halves' plates pass the same units and lines
+    middle_x = (columns - 1) / 2 * PITCH + UNIT / 2
+
+    def mirror(x):
+        return 2 * middle_x - x
+
+    # full rows of D units, joined by the lines in the two gaps beside the centre column
+    centre_gap = {"P": gap_x(columns // 2), "N": tuple(mirror(x) for x in gap_x(columns // 2))}
     for row in range(rows):
         letters = set(ARRAY[rows - 1 - row])
         if len(letters) != 1:
@@ -305,19 +334,10 @@ def array(core, base, cells, folder):
         for column in range(columns - 1):
             bridge_right(column, row)
         middle = base + row * PITCH + UNIT / 2
-        if letter == "P":
-            tm2_x, m4_x = gap_x(columns - 1)
-            core.stack(tm2_x, middle, "tm1", "tm2")
-            core.square("v4", m4_x, middle, 0.095)
-        else:
-            last = (columns - 1) * PITCH
-            core.box("tm1", last + UNIT - 0.08, middle - 2, last + UNIT + 3.1, middle + 2)
-            core.box("m5", last + UNIT + 0.6, middle - 2, last + UNIT + 3.9, middle + 2)
-            tm2_x, m4_x = gap_x(columns)
-            core.stack(tm2_x, middle, "tm1", "tm2")
-            core.square("v4", m4_x, middle, 0.095)
-    top_lines = {"P": gap_x(columns - 1), "N": gap_x(columns)}
-    for letter, (tm2_x, m4_x) in top_lines.items():
+        tm2_x, m4_x = centre_gap[letter]
+        core.stack(tm2_x, middle, "tm1", "tm2")
+        core.square("v4", m4_x, middle, 0.095)
+    for letter, (tm2_x, m4_x) in centre_gap.items():
         used = [row for row in range(rows) if ARRAY[rows - 1 - row] == letter * columns]
         highest = base + max(used) * PITCH + UNIT / 2
         core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, highest + 1)
@@ -325,30 +345,49 @@ def array(core, base, cells, folder):
         exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
         exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
 
-    # centre row: pairs joined by nested TM2 (top) and M3 (bottom) lines
+    # Centre row: each unit of Cp, G and Cn leaves sideways on its own TM2 (top) and M3 (bottom) line,
+    # the left units to the left past the ring and the right units to the right, and the lines drop
+    # outside the ring. G's line runs through the row and Cp's and Cn's in the row gaps below and
+    # above it, all from over the innermost unit, so G has Cp on one side and Cn on the other over the
+    # same run. Each bottom line runs under its own top line, so the lines add the same top-to-bottom
+    # coupling to G, Cp and Cn.
     middle_row = [row for row in range(rows) if len(set(ARRAY[rows - 1 - row])) > 1]
     if len(middle_row) != 1:
         raise SystemExit("the array must hold exactly one mixed row")
     row = middle_row[0]
     letters = ARRAY[rows - 1 - row]
     y_centre = base + row * PITCH + UNIT / 2
-    pairs = sorted({letter for letter in letters if letter != "X"}, key=lambda letter: -letters.index(letter))
-    for depth, letter in enumerate(pairs):
-        first, last = letters.index(letter), letters.rindex(letter)
-        line_y = y_centre - 4 + 4 * depth
-        tm2_x, m4_x = gap_x(first)
-        x_last = centre(last, row)[0]
-        core.box("tm2", tm2_x - 1, line_y - 1, x_last + 1, line_y + 1)
-        core.box("tm2", tm2_x - 1, base - PITCH, tm2_x + 1, line_y + 1)
-        core.box("m3", m4_x - 0.25, line_y - 0.25, x_last + 0.25, line_y + 0.25)
-        core.box("m4", m4_x - 0.25, base - PITCH - 2.6, m4_x + 0.25, line_y + 0.25)
-        core.square("v3", m4_x, line_y, 0.095)
-        for column in (first, last):
+    side_order = ["A", "G", "B"]
+    if sorted(side_order) != sorted({letter for letter in letters if letter != "X"}):
+        raise SystemExit("the centre row must hold Cp, G and Cn units only, beside its dummies")
+    inner = max(letters.index(letter) for letter in side_order)
+    for depth, letter in enumerate(side_order):
+        line_y = y_centre + (depth - 1) * PITCH / 2
+        land_y = y_centre + (depth - 1) * 4
+        drop_x = -PITCH - 3.3 - 6 * depth
+        start = centre(inner, row)[0]
+        for flip in (False, True):
+            place = mirror if flip else (lambda x: x)
+            inward = -1 if flip else 1
+            column = letters.rindex(letter) if flip else letters.index(letter)
+            x_drop, x_start = place(drop_x), place(start)
             x = centre(column, row)[0]
-            core.stack(x, line_y, "tm1", "tm2")
-            core.stack(x, line_y, "m3", "m5")
-        exits.append((PLATES[letter][0], "tm2", tm2_x, base - PITCH))
-        exits.append((PLATES[letter][1], "m4", m4_x, base - PITCH - 2.6))
+            low, high = min(line_y, land_y), max(line_y, land_y)
+
+            # top plate
+            core.box("tm2", x_drop - inward, line_y - 1, x_start + inward, line_y + 1)
+            core.box("tm2", x_drop - 1, base - PITCH, x_drop + 1, line_y + 1)
+            core.box("tm2", x - 1, low - 1, x + 1, high + 1)
+            core.stack(x, land_y, "tm1", "tm2")
+
+            # bottom plate, under the top plate's lines
+            core.box("m3", x_drop - 0.25 * inward, line_y - 0.25, x_start + 0.25 * inward, line_y + 0.25)
+            core.box("m3", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
+            core.box("m4", x_drop - 0.25, base - PITCH - 2.6, x_drop + 0.25, line_y + 0.25)
+            core.square("v3", x_drop, line_y, 0.095)
+            core.stack(x, land_y, "m3", "m5")
+            exits.append((PLATES[letter][0], "tm2", x_drop, base - PITCH))
+            exits.append((PLATES[letter][1], "m4", x_drop, base - PITCH - 2.6))
 
     # dummies of the centre row: the outer ones join the ring, the inner one is shorted and tied under the array
     for column, letter in enumerate(letters):
@@ -393,27 +432,43 @@ def build(out, folder, schematic):
 
     # nmos row (channel above), pmos row (channel below)
     nmos_edge = 0.0
-    switch_x = [2.0 + COLUMN * i for i in range(len(SWITCHES))]
+    switch_x = [2.0 + COLUMN * i for i in range(len(BANK))]
+    centre_x = switch_x[CENTRE_SLOT]
     low, high = 1e9, -1e9
     pmos_groups = {}
+    rows = {row[0]: row for row in SWITCHES}
+    placed = [name for name in BANK if name]
+    if sorted(placed) != sorted(rows):
+        raise SystemExit("the bank's slots and the switch table differ")
 
     # nets and their tracks come from the tables, so the rows are placed after the channel height is known
     nets = {net for row in SWITCHES for net in row[5:] if net} | {net for row in OTA for net in row[5:]}
     nets |= {top for top, _ in PLATES.values()} | {bottom for _, bottom in PLATES.values()}
-    order = [f"{net}.{i}" if net in ("shield", "space") else net for i, net in enumerate(TRACK_ORDER)
-             if net in ("shield", "space") or net in nets]
-    order += sorted(nets - set(TRACK_ORDER))
+    splits = [tuple(entry.split("|")) for entry in TRACK_ORDER if "|" in entry]
+    listed = {net for entry in TRACK_ORDER for net in entry.split("|")}
+    order = [f"{entry}.{i}" if entry in ("shield", "space") else entry for i, entry in enumerate(TRACK_ORDER)
+             if entry in ("shield", "space") or any(net in nets for net in entry.split("|"))]
+    order += sorted(nets - listed)
     channel_bottom = nmos_edge + 2.8
-    track_y = {net: channel_bottom + TRACK_PITCH * (len(order) - 1 - i) for i, net in enumerate(order)}
+    track_y = {}
+    for i, entry in enumerate(order):
+        for net in entry.split("|"):
+            track_y[net] = channel_bottom + TRACK_PITCH * (len(order) - 1 - i)
     pmos_edge = channel_bottom + TRACK_PITCH * (len(order) - 1) + 2.8
 
-    for x, (name, kind, wn, wp, l, a, b, gate, gate_b) in zip(switch_x, SWITCHES):
+    for slot, name in enumerate(BANK):
+        if name is None:
+            continue
+        _, kind, wn, wp, l, a, b, gate, gate_b = rows[name]
+        flip = slot > CENTRE_SLOT
+        strips = (b, a) if flip else (a, b)
         if kind in ("tgate", "nmos"):
-            span = transistor(core, "nmos", wn, l, 1, x, nmos_edge, (gate, a, b), "right", cells, folder)
+            span = transistor(core, "nmos", wn, l, 1, None, nmos_edge, (gate,) + strips,
+                              "left" if flip else "right", cells, folder, centre=switch_x[slot], flip=flip)
             low, high = min(low, span[0]), max(high, span[1])
         if kind in ("tgate", "pmos"):
-            span = transistor(core, "pmos", wp, l, 1, x, pmos_edge, (gate_b if kind == "tgate" else gate, a, b),
-                              "left", cells, folder)
+            span = transistor(core, "pmos", wp, l, 1, None, pmos_edge, (gate_b if kind == "tgate" else gate,) + strips,
+                              "right" if flip else "left", cells, folder, centre=switch_x[slot], flip=flip)
             pmos_groups.setdefault("vdd", []).append(span)
         if kind not in ("tgate", "nmos", "pmos"):
             raise SystemExit(f"{name}: unknown switch kind {kind}")
@@ -478,12 +533,35 @@ def build(out, folder, schematic):
         both = reach[first] + reach[second]
         reach[first] = reach[second] = [min(both), max(both)]
 
+    # split rows: each half's segment is the mirror image of the other's, and they stay apart at the centre
+    for left, right in splits:
+        if left not in reach or right not in reach:
+            raise SystemExit(f"split row {left}|{right} lacks a half")
+        start = min(min(reach[left]), 2 * centre_x - max(reach[right]))
+        end = max(max(reach[left]), 2 * centre_x - min(reach[right]))
+        if end + 0.55 > centre_x:
+            raise SystemExit(f"{left} reaches {end:.2f}, over the centre of its split row at {centre_x:.2f}")
+        reach[left] = [start, end]
+        reach[right] = [2 * centre_x - end, 2 * centre_x - start]
+
     # shields, tied to vss by a Metal3 strap left of every riser
     shields = [net for net in order if net.startswith("shield.")]
     strap_x = min(x for _, x, _ in core.risers) - 1.2
+    left = min(strap_x, min(x for xs in reach.values() for x in xs))
     right = max(x for xs in reach.values() for x in xs)
+    trim = order[order.index("gl") + 1]
+    if not trim.startswith("shield.") or order[order.index("gl") + 2] != "s1":
+        raise SystemExit("gl, a shield and s1 must follow each other in the track field")
+    trim_end = strap_x - 1.0
+    trim_start = trim_end - GL_TRIM
     for net in shields:
-        core.box("m4", strap_x - 0.4, track_y[net] - TRACK_WIDTH / 2, right + 0.4, track_y[net] + TRACK_WIDTH / 2)
+        y0, y1 = track_y[net] - TRACK_WIDTH / 2, track_y[net] + TRACK_WIDTH / 2
+        if net == trim:
+            core.box("m4", left - 0.4, y0, trim_start - 0.5, y1)
+            core.box("m4", trim_end + 0.5, y0, right + 0.4, y1)
+            core.box("m4", trim_start, y0, trim_end, track_y["gl"] + TRACK_WIDTH / 2)
+        else:
+            core.box("m4", left - 0.4, y0, right + 0.4, y1)
         core.square("v3", strap_x, track_y[net], 0.095)
     lowest = track_y["vss"]
     core.box("m3", strap_x - RISER / 2, lowest - 0.15, strap_x + RISER / 2, max(track_y[net] for net in shields) + 0.15)

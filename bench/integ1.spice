@@ -3,6 +3,7 @@ integ1 charge balance with a full-scale input and v2 switched per half
 .include bench/phases.spice
 .include ip/integ1.spice
 .include ip/integ2.spice
+.include ip/outstage.spice
 
 * vin held at vcm + in_sign fs; v2 at the level that balances each half (g/c = 1), so v1p - v1n
 * drifts only by the charge errors. v2 changes in the gap before each phase.
@@ -47,13 +48,18 @@ rv2 v2s v2 1k
 xdut vin v2 v1 vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
 +  vbp vcp vcn vbn vdd 0 integ1
 
-* load on v1: integ2 with its four a copies, its own output on an estimated load standing for
-* the output stage and integ1's c plates
+* load on v1 and on the phase lines: integ2 with its four a copies, and behind it the output
+* stage with the trim dac at code 0; integ1's own cp and cn, which sample v2 in the filter, stand
+* as an estimated load on integ2's output
 xload v1 v2x vcm vcmi vret e1 e2 p1 p1_b p2 p2_b p1z p1z_b p2z p2z_b z z_b park park_b
 +  ap0s ap0s_b ap0se ap0dz ap0dz_b ap1s ap1s_b ap1se ap1dz ap1dz_b
 +  an0s an0s_b an0se an0dz an0dz_b an1s an1s_b an1se an1dz an1dz_b
 +  vbp vcp vcn vbn vdd 0 integ2
-cv2x v2x 0 1.4p
+cv2x v2x 0 0.8p
+xo v2x vout vcm vcmi vret xfer e1z e1z_b e2 e2_b cfbon cfbon_b cfaclr cfaclr_b cfbclr cfbclr_b
++  vbp vcp vcn vbn vdd 0 outstage
+xlt t0 vdd vdd 0 sg13g2_inv_1
+xd xfer t0 t0 t0 t0 t0 t0 p2 vcm vdd 0 trimdac
 
 .save v(vdd) v(ph1) v(ph2) v(ph1e) v(ph2e) v(run) v(vin) v(vcm) v(v1) v(v2) v(vcmi) v(vret)
 +  v(xdut.s1) v(xdut.dpt) v(xdut.dpb) v(xdut.dnt) v(xdut.dnb)

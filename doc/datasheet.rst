@@ -7,8 +7,9 @@ trims its own output offset at start-up. It is built in IHP SG13G2 on sg13_lv de
 cap_cmim for 1.08 to 1.32 V and -40 to 105 C.
 
 Every figure below comes from the transistor schematic with estimated wire and plate loads,
-unless it is marked as extracted. The integ1 core is drawn, but the whole-filter runs still
-simulate its schematic (see Layout). Each table names the command that produced it.
+unless it is marked as extracted. The integ1 core is drawn, and the whole-filter benches now
+simulate its extracted netlist, but the performance table is from the CI run made before that
+change (see Layout). Each table names the command that produced it.
 
 Operation
 ---------
@@ -208,11 +209,41 @@ Layout
 
 .. image:: integ1_layout.png
 
-The integ1 core (OTA1 with its input pair split m1 m2 m2 m1, the switch bank, and the D, G and C
-units in one common-centroid array with a dummy ring) is drawn by ``layout/integ1.py``. It passes
-KLayout DRC, LVS and the own LU.b and wide-metal scripts with no violation, on 58,004 um2
-(``signoff run signoff/integ1.toml``, SIGNOFF PASS). On its extracted netlist the core's own
-drift bench reads 0.041 to 0.204% of the input charge a period over tt, slow and fast, within
-the 0.25% row. Driven by the real phase generator and integ2 in the integrator bench of
-``signoff/scalp.toml`` it reads 0.305% at tt with in_sign -1, so the whole-filter figures above
-are from its schematic.
+The integ1 core (OTA1 with its input pair split m1 m2 m2 m1, the switch bank mirrored about
+its reset switch, and the D, G and C units in one common-centroid array with a dummy ring) is
+drawn by ``layout/integ1.py``. Both halves are wired as mirror images, each phase pair on one
+track row, and s1 runs between grounded shields. It passes KLayout DRC, LVS and the own LU.b and
+wide-metal scripts with no violation, on 62,078 um2 with 1,351 fF of extracted wiring
+(``signoff run signoff/integ1.toml``, SIGNOFF PASS).
+
+.. list-table:: integ1 on its extracted netlist
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - drift, v1 near vcm, whole filter (% of the input charge)
+     - 0.25 max
+     - 0.037
+     - 0.060
+     - 0.055
+   * - drift, v1 at full scale, whole filter (%)
+     - 1.15 max
+     - 0.52
+     - 0.50
+     - 0.75
+   * - s1 island charge balance (pA)
+     - 40 max
+     - 3.9
+     - 3.9
+     - 5.9
+   * - phase margin, OTA1, with the extracted wiring (deg)
+     - 60 min
+     - 79.1
+     - 83.0
+     - 78.1
+
+The whole-filter figures are from ``signoff sim signoff/scalp.toml integ1 loop --corner
+tt,slow,fast``, each the worse of the two input signs.

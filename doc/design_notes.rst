@@ -280,9 +280,8 @@ drift reads 0.113 and 0.071% at tt, 0.041 and 0.204% at slow and 0.065 and 0.061
 in_sign +1 and -1 (``signoff run signoff/integ1.toml``), within 0.25%.
 
 The integrator bench of ``signoff/scalp.toml``, which drives the core from the real bias and
-phase generator, reads 0.305% at tt with in_sign -1 on the extracted core (0.002% at +1;
-``signoff sim signoff/scalp.toml integ1 --corner tt`` with the core listed as a cell on its
-extracted netlist). The whole-filter benches therefore still simulate the integ1 schematic.
+phase generator, then read 0.305% at tt with in_sign -1 on that extracted core (0.002% at +1),
+and 0.300% under the Sparse solver. The next section gives the cause and the fix.
 
 s1 first ran beside v1 on the full-width Metal4 track (14.3 fF), which alone predicted 3.2 mV of
 the 3.54 mV a period of full-scale drift. The track order now gives s1 and the top-plate tracks
@@ -294,10 +293,97 @@ capacitors, so it compares against a device-only netlist that ``layout/devices.p
 the ip/ files; and the own rule scripts, as command benches of kind analog, check that the GDS
 labels every port of the netlist they are run for.
 
+Drawn core with balanced halves
+-------------------------------
+
+The 0.30% drift of the whole filter on the extracted core split into a part that does not follow
+the input's sign (alpha, -0.067 mV a period) and a part that does (beta, +0.067 mV), which added
+at in_sign -1. The two halves were wired differently. Each summing-side switch had s1 on the
+strip next to its own gate riser, and e1's track sat two pitches above e2's, so e1 coupled 3.96 fF
+onto s1 against e2's 3.66 fF. Only the positive half's top-plate tracks lay above s1, so cpr's
+risers crossed s1 (7.06 fF) while cnr's did not (3.30 fF), and the array's exits crossed one Dp
+row against two Dn rows. The core's own bench missed this because it drove the phase lines with
+3 fF estimates, so e1 fell in 148 ps there against 178 ps in the filter.
+
+The switch bank is now mirrored about xrs1, with the negative half drawn flipped in the slots
+opposite the positive half's. Each phase pair (e1 and e2, p1 and p2, p1z and p2z and their
+complements) shares one track row, split at the centre into equal segments, and s1 sits on the
+strip away from every gate. The four top-plate tracks run above s1, which has a grounded shield on
+each side. Dp and Dn join in the two gaps beside the centre column, and each Cp, G and Cn unit of
+the centre row leaves sideways on its own line, with G's line between Cp's and Cn's. The
+couplings onto s1 now match within 0.4 fF between the halves (e1 and e2 0.16 fF each, cpr and cnr
+17.2 and 17.6 fF, dpt and dnt 2.45 fF each).
+
+With the halves balanced, beta turned out to be a layout term too: it follows the coupling
+between G's top-plate and bottom-plate wiring against Cp's and Cn's, about 0.12 mV a period for
+each femtofarad. With s1 shielded from gl it read +0.19 mV (0.45%) at tt. A 16 um stretch of gl
+beside s1, left of the bank (``GL_TRIM``), adds the 1.6 fF that balances it. The core is
+62,078 um2 with 1,351 fF of extracted wiring (``signoff run signoff/integ1.toml``, SIGNOFF PASS).
+
+The core's own bench now writes the phase generator out flat and hangs integ2's and the output
+stage's switches on the phase lines, each channel tied to the level it carries in the filter, so
+e1 falls in 149 ps there against 148 ps in the filter. The whole filter's integrator bench gained
+the output stage and the trim DAC behind integ2, which load e2, e2_b and e1z as in the filter.
+Drift on the extracted core, in mV a period and as a share of the input charge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - in_sign -1
+     - in_sign +1
+     - alpha
+     - beta
+   * - whole filter (``signoff sim signoff/scalp.toml integ1``)
+     - tt
+     - 0.037%
+     - 0.022%
+     - +0.003
+     - -0.013
+   * -
+     - slow
+     - 0.004%
+     - 0.060%
+     - -0.012
+     - -0.010
+   * -
+     - fast
+     - 0.055%
+     - 0.010%
+     - +0.010
+     - -0.015
+   * - core (``signoff run signoff/integ1.toml``)
+     - tt
+     - 0.018%
+     - 0.017%
+     - +0.008
+     - -0.000
+   * -
+     - slow
+     - 0.003%
+     - 0.065%
+     - -0.013
+     - -0.012
+   * -
+     - fast
+     - 0.025%
+     - 0.062%
+     - +0.019
+     - +0.008
+
+The full-scale drift reads 0.50 to 0.75% against 1.15%. Every whole-filter bench of
+``signoff/scalp.toml`` now simulates the extracted core, which loses its estimated wire loads
+there. The extracted netlist costs about 12% more CPU time a period than the schematic (8.38
+against 7.47 CPU s at tt on a loaded machine, ``signoff sim crossings/scalp.toml cpu`` with and
+without ``--schematic``), with 2% more iterations. The planted fault ``dp_switch_order`` now puts
+the wrong phase on Dp's summing-side switch in the schematic and the drawn core together, so LVS
+still matches and the drift row fails (2.04% at tt).
+
 Summing-side island on the extracted core
 -----------------------------------------
 
-The drift of the extracted core in the integrator bench is about 90 pA a period on Dp, the size of
+The drift of the first extracted core in the integrator bench was about 90 pA on Dp, the size of
 the charge errors that the KLU solver made on the s3 island, so the bench now checks charge
 conservation on the s1 island as the outstage bench does on s3. ``scalp/island.py`` reads the
 netlist that the run simulates (schematic or extracted), finds every capacitor with one plate on
@@ -310,8 +396,9 @@ falls, where no switch on it changes state. The first run (``signoff sim signoff
 ``rshunt`` of 1e12 draws about 0.36 pA from each of the island's 4 nodes and from the inner plate
 node of each of its 58 MIM units. With those counted the worst phase reads 3.9 pA over both input
 signs, and the project row ``summing_island_balance`` holds it at 40 pA, the s3 island's limit
-(0.25% of the drift row is 72 pA). The same run reads the drift as before under KLU (0.300%
-against 0.305%), so the drift of the extracted core is the circuit's and not the solver's.
+(0.25% of the drift row is 72 pA). The same run read the drift as before under KLU (0.300%
+against 0.305%), so that drift was the circuit's and not the solver's. On the balanced core the
+worst phase reads 3.9, 3.9 and 5.9 pA at tt, slow and fast.
 
 The deck now runs both input signs in one ngspice run (``alterparam`` and ``reset``), and its
 figures give each sign's drift and their split into a part that does not follow the sign
@@ -325,9 +412,10 @@ was an estimate (11 fF on s1, 20 fF on v1). ``make layout`` now extracts the dra
 (``signoff extract``) and ``scalp/wires.py`` writes the extracted wiring of s1, gl, dpt, dpb, cpr,
 cpl and v1 into ``build/layout/integ1_wires.spice``, which the loop bench includes in place of the
 estimates: couplings between these nets are kept, and the rest goes to ground. The extracted core
-puts 69 fF on s1, 44 fF on v1 and 82 fF on dpt. OTA1's phase margin reads 79.0, 83.2 and 78.0
-degrees at tt, slow and fast with it (``signoff sim signoff/scalp.toml loop --corner
-tt,slow,fast``), against 78.8, 83.5 and 77.7 with the estimates.
+first drawn core put 69 fF on s1 and 44 fF on v1, and the balanced core puts 93 fF on s1 (to
+ground or to nets outside the loop) and 41 fF on v1. OTA1's phase margin reads 79.1, 83.0 and
+78.1 degrees at tt, slow and fast on the balanced core (``signoff sim signoff/scalp.toml loop
+--corner tt,slow,fast``), against 78.8, 83.5 and 77.7 with the estimates.
 
 Trimmed offset biased low at the slow corner: vcm read inside its own kick
 -------------------------------------------------------------------------
@@ -726,6 +814,39 @@ two-hour limit, so its three rows (``f3db_falling_output``, ``dc_gain_falling_ou
 falling``. That run gave 2.005 kHz, -0.11 dB and 0.230 V on s3, all met, with no decision
 against its input.
 
+
+OTA gain at ss and 105 C
+------------------------
+
+``make crossings`` reads the OTA's lowest gain over vcm +/- 0.3 V at 33.7 dB at ss, 1.08 V and
+105 C, against the 50 dB row, because the output devices lose their headroom there. The step at
+that corner had stopped on the comparator strobe before the five-strobe latch. It now runs through
+on the extracted core (``signoff sim crossings/scalp.toml step --corner ss_hot``, on the core
+before its halves were balanced, whose drift differs by less than 0.3% of the input charge, about
+0.02 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - f3db (kHz)
+     - DC gain (dB)
+     - s3 minimum (V)
+     - Wrong decisions
+   * - falling input, rising output (the sign-off step; the vdd 1.08 V run is the same)
+     - 2.008
+     - -0.12
+     - 0.265
+     - 0
+   * - rising input, falling output (``step_sign=1``)
+     - 2.010
+     - -0.13
+     - 0.231
+     - 0
+
+Every binding row is met there with the margins of the sign-off corners (f3db 1.8 to 2.2 kHz,
+DC gain +/-0.5 dB), so the OTA is left as it is and the gain miss stays in ``signoff/pending``
+with these figures. Each run took about 2,870 CPU s for 345 periods on a loaded machine.
 
 Crossing corners
 ----------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with no simulation. A second
 reading of the plan and the specification followed (cases R1 to R3). The first whole circuit was
 then read as netlists and run in block and whole-filter decks (cases R4 to R11), and the repaired
-circuit was read and run again under both of ngspice's solvers (cases R12 to R16 and R19 to R22). Each finding below
+circuit was read and run again under both of ngspice's solvers (cases R12 to R16 and R19 to R22),
+and the whole filter was run on the extracted integ1 core (cases R17, R18, R23 and R24). Each finding below
 was held against the plan or the circuit, fixed there, and given a run that covers it. Runs named
 "pending" belong to parts that are not built yet and stand in ``signoff/pending``.
 
@@ -245,6 +246,49 @@ was held against the plan or the circuit, fixed there, and given a run that cove
        corner and on all 60 mismatch samples. A stopped run fails its rows. All 60 ran through
        in the clean-clone CI run, but the comparator bench still stops at the ss_bcs crossing
        corner, which stands in ``signoff/pending``.
+   * - R17
+     - With the extracted integ1 core in the whole filter's integrator bench, the drift read
+       0.30% at tt with in_sign -1 against 0.25%. The two halves were wired differently: e1's
+       gate riser ran beside an s1 riser for longer than e2's (3.96 against 3.66 fF onto s1),
+       only one half's plate risers crossed s1 (cpr 7.06 against cnr 3.30 fF), and the array's
+       exits crossed one Dp row and two Dn rows. The core's own bench met the row because it
+       drove the phase lines with 3 fF estimates.
+     - high
+     - The switch bank is mirrored about xrs1 with the negative half drawn flipped, each phase
+       pair shares one track row split at the centre with equal segments, s1 sits on the strip
+       away from each gate and has a shield on each side, the four top-plate tracks run on one
+       side of s1, and the array's exits are mirrored. A 16 um stretch of gl beside s1 sets G's
+       plate coupling against Cp's and Cn's. The core's own bench writes the phase generator out
+       flat and hangs integ2's and the output stage's switches on the phase lines.
+     - Rows ``integ1_drift`` and ``integ1_drift_full`` in ``signoff/scalp.toml`` on the
+       extracted core at tt, slow and fast and both signs, with the split into
+       ``drift_alpha_mv`` and ``drift_beta_mv`` printed. ``signoff run signoff/integ1.toml``.
+       Planted fault ``dp_switch_order`` (schematic and layout together).
+   * - R18
+     - At ss, 1.08 V and 105 C the OTA's lowest gain over vcm +/- 0.3 V is 33.7 dB against the
+       50 dB row, and the step there had stopped on the comparator strobe, so what the gain costs
+       was not known.
+     - medium
+     - None needed: the step at that corner on the extracted core runs through and meets every
+       binding row, so the gain miss stays listed with the step figures.
+     - ``signoff sim crossings/scalp.toml step --corner ss_hot`` (design notes, OTA gain at ss
+       and 105 C). ``ota_gain_range`` at the crossing corners stands in ``signoff/pending``.
+   * - R23
+     - The drift of the extracted core, about 90 pA on Dp, is of the size of the charge that
+       KLU lost on the s3 island, and the s1 island had no check of its own.
+     - high
+     - The integrator bench totals the s1 island's charge and the device currents into it from
+       the netlist that the run simulates, and counts the simulator's shunt resistors.
+     - Project row ``summing_island_balance`` (40 pA) at tt, slow and fast with both signs.
+       ``tests/test_island.py``.
+   * - R24
+     - The loop bench builds OTA1's ph1 loop from separate instances, so its phase margin stayed
+       on estimated wiring once the core was drawn.
+     - medium
+     - ``make layout`` extracts the core and writes the wiring of the loop's nets
+       (``scalp/wires.py``), which the loop bench includes in place of the estimates.
+     - Row ``pm_integrator1`` at tt, slow and fast with the extracted wiring.
+       ``tests/test_wires.py``.
    * - R19
      - The cost table read ngspice's ``rusage`` time, which this build takes from the wall clock.
      - medium

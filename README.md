@@ -26,13 +26,13 @@ strobed when ph2e falls in the five decision periods only.
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire and plate loads, from
-one CI run of `signoff run signoff/scalp.toml` on a clean clone (Sparse solver, trapezoidal
-integration, truncation tolerance 3). The integ1 core is drawn and passes DRC, LVS and its drift row on the
-extracted netlist (`signoff run signoff/integ1.toml`, SIGNOFF PASS in the same CI run), but the
-whole-filter benches still simulate its schematic, because the integrator bench of
-`signoff/scalp.toml` misses its drift row on the extracted core (see `signoff/pending`). One
-bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 C,
+The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
+extracted netlist in place of its schematic. The figures below are from one CI run of `signoff
+run signoff/scalp.toml` on a clean clone (Sparse solver, trapezoidal integration, truncation
+tolerance 3) made before that change, on the transistor schematic with estimated wire and plate
+loads throughout. The integrator, loop and cost figures on the extracted core are in
+`doc/design_notes.rst`. One bench at one corner is `signoff sim signoff/scalp.toml BENCH
+--corner C`. tt is 1.2 V and 27 C,
 slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -115,7 +115,7 @@ failed is listed in `signoff/pending`.
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |
 | `make gmid` | gm/ID tables of sg13_lv nmos and pmos at the three corners | a few seconds |
-| `make layout` | the integ1 core and its device netlist | under a minute |
+| `make layout` | the integ1 core, its device netlist, and its extracted wiring for the loop bench | about a minute |
 
 The times come from the CPU table and the CI composition in `doc/design_notes.rst`.
 

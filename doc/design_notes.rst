@@ -848,6 +848,20 @@ Every binding row is met there with the margins of the sign-off corners (f3db 1.
 DC gain +/-0.5 dB), so the OTA is left as it is and the gain miss stays in ``signoff/pending``
 with these figures. Each run took about 2,870 CPU s for 345 periods on a loaded machine.
 
+Comparator stop at ss and bcs passives
+--------------------------------------
+
+The comparator bench at ss, 1.08 V, -40 C with bcs passives still stops with "timestep too small"
+at 191.579 us (``signoff sim crossings/scalp.toml comparator --corner ss_bcs``), on the strobe of
+a +0.3 mV input that follows a -30 mV one, with the trouble named on the preamp's reference-switch
+gate line (ref). Through the phase before the strobe that line alternates by 58 uV at every
+100 ns step, the trapezoidal ringing of a stiff node. Copies of that deck ran through with gear
+integration, with trtol 7, with reltol 5e-4, or with abstol 1e-12 and vntol 1e-6, and also,
+with the configuration unchanged, with a 3 fF wire estimate on each of the preamp's six control
+lines (ref, refb, amp, ampb, zero, zerob), which the schematic lacks; that copy decided every
+input right. The wire estimates are not in the product yet, because they change every calibration
+run and need a full run of the 60 mismatch samples, so the stop stays in ``signoff/pending``.
+
 Crossing corners
 ----------------
 

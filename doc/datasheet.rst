@@ -6,10 +6,9 @@ ADC. It samples at 120 kHz, has its -3 dB frequency at 2 kHz and an inverting DC
 trims its own output offset at start-up. It is built in IHP SG13G2 on sg13_lv devices and
 cap_cmim for 1.08 to 1.32 V and -40 to 105 C.
 
-Every figure below comes from the transistor schematic with estimated wire and plate loads,
-unless it is marked as extracted. The integ1 core is drawn, and the whole-filter benches now
-simulate its extracted netlist, but the performance table is from the CI run made before that
-change (see Layout). Each table names the command that produced it.
+The integ1 core is drawn, and every whole-filter figure below simulates its extracted netlist.
+The other blocks are transistor schematics with estimated wire and plate loads. Each table names
+the command that produced it.
 
 Operation
 ---------
@@ -74,14 +73,14 @@ latency beyond H(z).
 Performance
 -----------
 
-The figures come from one CI run of ``signoff run signoff/scalp.toml`` on the schematic, with
-ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3 (tt: 1.2 V,
-27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C), the run with the five-strobe latch and
-the balanced SAR-load gate. The trimmed offset is vout as the SAR load samples it.
-The rows that miss or are not measured are listed in
-``signoff/pending``.
+The figures come from the clean-clone CI run of commit d3c6950 (``signoff run
+signoff/scalp.toml``), with integ1 on its extracted netlist and the other blocks on their
+schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3
+(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C). The trimmed offset is vout as
+the SAR load samples it. The step run at slow stopped in that run ("timestep too small"), so its
+figures are missing. The rows that miss or are not measured are listed in ``signoff/pending``.
 
-.. list-table:: Results at each corner (schematic)
+.. list-table:: Results at each corner (integ1 extracted, the rest schematic)
    :header-rows: 1
 
    * - Row
@@ -92,51 +91,51 @@ The rows that miss or are not measured are listed in
      - Bench
    * - -3 dB frequency at 1.08 V, typical
      - 1.8 to 2.2 kHz
-     - 2.001
+     - 2.014
      -
      -
      - step
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
-     - 2.001
-     - 2.002
-     - 2.000
+     - 2.014
+     - stopped
+     - 2.012
      - step
    * - DC gain
      - +/-0.5 dB
      - -0.07
-     - -0.07
-     - -0.11
+     - stopped
+     - -0.10
      - step
    * - attenuation at 20 kHz
      - 36 dB min
-     - 39.2
-     - 39.2
-     - 39.2
+     - 39.1
+     - 39.1
+     - 39.1
      - stopband
    * - offset after trim, nominal devices
      - +/-3 mV
-     - +0.95
-     - +0.69
-     - -1.46
+     - +0.96
+     - +0.77
+     - -1.51
      - trim
    * - offset after trim, 30 samples at -40 C
      - +/-3 mV
      -
-     - -1.32 to +0.83
+     - -1.31 to +0.81
      -
      - trim
    * - offset after trim, 30 samples at 105 C
      - +/-3 mV
      -
-     - -1.30 to +1.04
+     - -1.47 to +0.96
      -
      - trim
    * - offset before trim, nominal
      - printed
      - +4.16
-     - -0.43
-     - +9.71
+     - -0.35
+     - +9.63
      - trim
    * - calibration cycles
      - 40 max
@@ -148,13 +147,13 @@ The rows that miss or are not measured are listed in
      - 50 uA max
      - 31.6
      - 28.8
-     - 35.9
+     - 36.0
      - trim
-   * - phase margin, OTA1
+   * - phase margin, OTA1 (extracted wiring)
      - 60 deg min
-     - 78.8
-     - 83.5
-     - 77.7
+     - 79.1
+     - 83.0
+     - 78.1
      - loop
    * - phase margin, OTA2
      - 60 deg min
@@ -198,7 +197,8 @@ Step response
 
 .. image:: step.png
 
-Step response at tt and 1.08 V on the schematic (step bench of the CI run, the same as
+Step response at tt and 1.08 V on the integ1 schematic, from the CI run before the whole filter moved
+onto the extracted core (step bench, the same as
 ``signoff sim signoff/scalp.toml step --corner tt --at vdd=1.08``). The upper plot is vout as the
 SAR load holds it, against the ideal H(z) driven by the same input; the dip near period 31 is the
 first trial code of the calibration. The lower plot is the magnitude of the second-order fit,

@@ -380,6 +380,22 @@ without ``--schematic``), with 2% more iterations. The planted fault ``dp_switch
 the wrong phase on Dp's summing-side switch in the schematic and the drawn core together, so LVS
 still matches and the drift row fails (2.04% at tt).
 
+Step at slow stops on the extracted core
+----------------------------------------
+
+In the first clean-clone CI run with the whole filter on the extracted core (``.ci/run`` on a
+clean clone of commit d3c6950) every run went through except the step at slow, which stopped with
+"timestep too small" at 1021.06 us, in period 123, 177 ns after ph2 rises and far from any
+strobe ("trouble with node ph1"). Its written waveforms show ph1, ph2 and the other phase nodes
+alternating by 4 to 30 uV at every time step for the microseconds before the stop, the
+undamped ringing that trapezoidal integration leaves on stiff nodes. The same deck ran through on
+the schematic core, so the extracted netlist moved the stop rather than caused it. Its five rows
+at slow (``f3db``, ``dc_gain``, ``summing_node_min_step``, ``a_copy_droop``,
+``step_wrong_decisions``) stand in ``signoff/pending`` with the figures met at tt and fast. The
+candidate fixes are the ones that removed the comparator stop at ss_bcs (a damped trapezoidal
+rule, gear, or tighter tolerances), each of which changes every whole-filter figure and needs a
+full run of the mismatch samples.
+
 Summing-side island on the extracted core
 -----------------------------------------
 

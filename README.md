@@ -27,29 +27,29 @@ strobed when ph2e falls in the five decision periods only.
 ## Results
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
-extracted netlist in place of its schematic. The figures below are from one CI run of `signoff
-run signoff/scalp.toml` on a clean clone (Sparse solver, trapezoidal integration, truncation
-tolerance 3) made before that change, on the transistor schematic with estimated wire and plate
-loads throughout. The integrator, loop and cost figures on the extracted core are in
-`doc/design_notes.rst`. One bench at one corner is `signoff sim signoff/scalp.toml BENCH
---corner C`. tt is 1.2 V and 27 C,
-slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
+extracted netlist in place of its schematic; the other blocks are transistor schematics with
+estimated wire and plate loads. The figures below are from the clean-clone CI run of commit
+d3c6950 (`signoff run signoff/scalp.toml`, Sparse solver, trapezoidal integration, truncation
+tolerance 3). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is
+1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C. The step run at
+slow stopped in that run, so its figures are missing (see `signoff/pending`).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.001 | | | step |
-| -3 dB frequency | 1.8 to 2.2 kHz | 2.001 | 2.002 | 2.000 | step |
-| DC gain | +/-0.5 dB | -0.07 | -0.07 | -0.11 | step |
-| attenuation at 20 kHz | 36 dB min | 39.2 | 39.2 | 39.2 | stopband |
-| offset after trim, nominal devices | +/-3 mV | +0.95 | +0.69 | -1.46 | trim |
-| SAR-load pedestal, nominal devices | printed | +0.04 | +0.32 | -0.02 | trim |
-| offset after trim, 30 samples at -40 C | +/-3 mV | | -1.32 to +0.83 | | trim |
-| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.30 to +1.04 | | trim |
-| offset before trim, 60 samples | printed | | -4.33 to +7.82 | | trim |
-| offset before trim, nominal | printed | +4.16 | -0.43 | +9.71 | trim |
+| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.014 | | | step |
+| -3 dB frequency | 1.8 to 2.2 kHz | 2.014 | stopped | 2.012 | step |
+| DC gain | +/-0.5 dB | -0.07 | stopped | -0.10 | step |
+| attenuation at 20 kHz | 36 dB min | 39.1 | 39.1 | 39.1 | stopband |
+| offset after trim, nominal devices | +/-3 mV | +0.96 | +0.77 | -1.51 | trim |
+| SAR-load pedestal, nominal devices | printed | +0.04 | +0.30 | -0.02 | trim |
+| offset after trim, 30 samples at -40 C | +/-3 mV | | -1.31 to +0.81 | | trim |
+| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.47 to +0.96 | | trim |
+| offset before trim, 60 samples | printed | | -4.51 to +6.68 | | trim |
+| offset before trim, nominal | printed | +4.16 | -0.35 | +9.63 | trim |
 | calibration cycles | 40 max | 36 | 36 | 36 | trim |
-| supply current, calibration idle | 50 uA max | 31.6 | 28.8 | 35.9 | trim |
-| phase margin, OTA1 | 60 deg min | 78.8 | 83.5 | 77.7 | loop |
+| supply current, calibration idle | 50 uA max | 31.6 | 28.8 | 36.0 | trim |
+| integ1 drift, v1 near vcm (extracted core) | 0.25% max | 0.037 | 0.060 | 0.055 | integ1 |
+| phase margin, OTA1 (extracted wiring) | 60 deg min | 79.1 | 83.0 | 78.1 | loop |
 | phase margin, OTA2 | 60 deg min | 80.9 | 83.2 | 80.1 | loop |
 | phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.2 | 85.8 | loop |
 | bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
@@ -61,8 +61,8 @@ All 60 mismatch trim runs go through, each with five comparator strobes and no d
 an input beyond 0.5 mV. The trimmed offset is vout as the SAR load samples it, against vcm read
 5 ns before the ph1 fall, because the filter's switches kick vcm by about 2 mV through its
 1 kOhm source as ph1 falls. The load's own pedestal is printed beside it (`sar_pedestal_mv`).
-The project's own rows (summing nodes, integrator drift, comparator decisions and strobes, output
-stage and its island charge balance, switches) are in `signoff/scalp.toml`. `make crossings`
+The project's own rows (summing nodes, integrator drift, the charge balance of the s1 and s3
+islands, comparator decisions and strobes, output stage, switches) are in `signoff/scalp.toml`. `make crossings`
 results and misses are in `doc/design_notes.rst`. The rising-step run at slow is outside CI
 (`make falling`: 2.005 kHz, -0.11 dB, met, on the circuit before the five-strobe latch and the
 Sparse solver). Every row that misses or is not built stands in `signoff/pending`.

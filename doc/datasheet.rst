@@ -73,8 +73,8 @@ latency beyond H(z).
 Performance
 -----------
 
-The figures come from the clean-clone CI run of commit d3c6950 (``signoff run
-signoff/scalp.toml``), with integ1 on its extracted netlist and the other blocks on their
+The figures come from the clean-clone CI runs of commits d3c6950 and a7d785a, which gave the
+same figures (``signoff run signoff/scalp.toml``), with integ1 on its extracted netlist and the other blocks on their
 schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3
 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C). The trimmed offset is vout as
 the SAR load samples it. The step run at slow stopped in that run ("timestep too small"), so its

@@ -394,7 +394,17 @@ at slow (``f3db``, ``dc_gain``, ``summing_node_min_step``, ``a_copy_droop``,
 ``step_wrong_decisions``) stand in ``signoff/pending`` with the figures met at tt and fast. The
 candidate fixes are the ones that removed the comparator stop at ss_bcs (a damped trapezoidal
 rule, gear, or tighter tolerances), each of which changes every whole-filter figure and needs a
-full run of the mismatch samples.
+full run of the mismatch samples. The second clean-clone CI run (commit a7d785a) stopped at the
+same instant, so the stop is repeatable.
+
+A first attempt ran a copy of the step deck with ``.option method=trap trtol=3 xmu=0.499``, a
+trapezoidal rule damped by a fraction of a percent a step (``signoff sim signoff/scalp.toml step
+--corner slow`` in a scratch copy, on a machine loaded by a CI run). It ran through: 2.012 kHz,
+-0.07 dB, 0.267 V on s3, 0.012 mV of A-copy droop and no decision against its input, in 2,533
+CPU s for the 345 periods, where the undamped run had used 1,456 CPU s to reach period 123. The
+comparator table above found xmu 0.499 free of wrong decisions at tt, slow and fast, so it is the
+candidate for every whole-filter deck, once a full run with the 60 mismatch samples has been
+made with it.
 
 Summing-side island on the extracted core
 -----------------------------------------

@@ -28,9 +28,9 @@ strobed when ph2e falls in the five decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The figures below are from the clean-clone CI run of commit
-d3c6950 (`signoff run signoff/scalp.toml`, Sparse solver, trapezoidal integration, truncation
-tolerance 3). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is
+estimated wire and plate loads. The figures below are from the clean-clone CI runs of commits
+d3c6950 and a7d785a, which gave the same figures (`signoff run signoff/scalp.toml`, Sparse
+solver, trapezoidal integration, truncation tolerance 3; SIGNOFF OPEN in 89 minutes on 8 cores). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is
 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C. The step run at
 slow stopped in that run, so its figures are missing (see `signoff/pending`).
 
@@ -110,7 +110,7 @@ failed is listed in `signoff/pending`.
 | Command | Does | Expected time |
 |---|---|---|
 | `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | 30 to 40 minutes (345 periods at 5.3 to 6.5 CPU s) |
-| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | about 80 minutes on 8 cores, about four hours on 2 |
+| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 83 to 89 minutes on 8 cores (about 600 CPU minutes), about five hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |

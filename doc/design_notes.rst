@@ -401,7 +401,9 @@ A first attempt ran a copy of the step deck with ``.option method=trap trtol=3 x
 trapezoidal rule damped by a fraction of a percent a step (``signoff sim signoff/scalp.toml step
 --corner slow`` in a scratch copy, on a machine loaded by a CI run). It ran through: 2.012 kHz,
 -0.07 dB, 0.267 V on s3, 0.012 mV of A-copy droop and no decision against its input, in 2,533
-CPU s for the 345 periods, where the undamped run had used 1,456 CPU s to reach period 123. The
+CPU s of user time for the 345 periods (7.3 s a period), where the undamped run of the second CI
+run had used 861 CPU s of user time to reach period 123 (7.0 s a period), so the damping costs
+about as much a period. The
 comparator table above found xmu 0.499 free of wrong decisions at tt, slow and fast, so it is the
 candidate for every whole-filter deck, once a full run with the 60 mismatch samples has been
 made with it.

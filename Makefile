@@ -20,7 +20,7 @@ layout:
 
 step: rtl
 	$(SIGNOFF) sim signoff/scalp.toml step --corner tt --at vdd=1.08 | tee build/step.txt
-	$(PYTHON) -m scalp.plot step $(STEP_RUN) build/step.png
+	$(PYTHON) -m scalp.plot step $(STEP_RUN) build/step.png --netlist "integ1 extracted"
 
 test: unit signoff
 

@@ -4,8 +4,10 @@ comparator decisions near zero, with and without the sar kick on its input
 .include ip/preamp.spice
 .include ip/latch.spice
 
-* the integration of the whole-filter decks: trapezoidal, truncation tolerance 3, the configuration's reltol and rshunt
-.option method=trap trtol=3
+* the integration of the whole-filter decks: trapezoidal, truncation tolerance 3, the configuration's reltol and rshunt.
+* xmu 0.49 damps the ringing that the plain rule leaves on stiff nodes by 4% a step; runs stopped
+* on it with "timestep too small" at slow and ss_bcs
+.option method=trap trtol=3 xmu=0.49
 
 xb ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
 

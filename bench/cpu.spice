@@ -9,8 +9,8 @@ scalp cost of a whole-filter period
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
-.option method=trap trtol=3
+* damped trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
+.option method=trap trtol=3 xmu=0.49
 
 * input at vcm through calibration and on into the idle periods
 vvin vins 0 {vdd/2}

@@ -3,8 +3,8 @@ output stage with its phases, trim dac and sar load, v2 driven per half as integ
 .include bench/stimulus.spice
 .include ip/outstage.spice
 
-* the integration of the whole-filter decks: trapezoidal, truncation tolerance 3, the configuration's reltol and rshunt
-.option method=trap trtol=3
+* the integration of the whole-filter decks: damped trapezoidal, truncation tolerance 3, the configuration's reltol and rshunt
+.option method=trap trtol=3 xmu=0.49
 
 * full scale at the output, and the sign of the first segment
 .param fs={vdd < 1.1 ? 0.25 : 0.3}

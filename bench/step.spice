@@ -9,8 +9,9 @@ scalp step response
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
-.option method=trap trtol=3
+* damped trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench.
+* The 345-period run stopped at slow with the plain rule and at tt with xmu 0.499.
+.option method=trap trtol=3 xmu=0.49
 
 * full-scale step once calibration is done: 0.25 v at 1.08 v, 0.3 v from 1.2 v
 .param step_sign=-1

@@ -9,8 +9,8 @@ scalp stopband
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
-.option method=trap trtol=3
+* damped trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench
+.option method=trap trtol=3 xmu=0.49
 
 * 20 khz tone, 200 mv peak, from the start; the input mux holds vcm until calibration is done
 vvin vins 0 sin({vdd/2} 0.2 20k 0 0 0)

@@ -10,7 +10,8 @@ scalp offset trim
 .include ip/scalp.spice
 
 * trapezoidal integration, truncation tolerance 3 and the configuration's reltol, under which the
-* comparator bench decides +/-1 mV right at every corner
+* comparator bench decides +/-1 mV right at every corner. Left undamped, because with xmu 0.49 a
+* mismatch sample stopped on a ph2e fall, at 299.91 us.
 .option method=trap trtol=3
 
 * input at vcm, so vout - vcm is the offset

@@ -73,12 +73,13 @@ latency beyond H(z).
 Performance
 -----------
 
-The figures come from the clean-clone CI runs of commits d3c6950 and a7d785a, which gave the
-same figures (``signoff run signoff/scalp.toml``), with integ1 on its extracted netlist and the other blocks on their
-schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3
-(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C). The trimmed offset is vout as
-the SAR load samples it. The step run at slow stopped in that run ("timestep too small"), so its
-figures are missing. The rows that miss or are not measured are listed in ``signoff/pending``.
+The step and stopband figures come from ``signoff sim signoff/scalp.toml step stopband`` runs of
+the committed decks, and the rest from the clean-clone CI run of commit a7d785a, whose trim, loop,
+startup, integ1 and noise decks are unchanged, with integ1 on its extracted netlist and the other blocks on their
+schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3,
+damped by xmu 0.49 in every deck but the trim deck (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
+fast: ff, 1.32 V, 105 C). The trimmed offset is vout as the SAR load samples it. The rows that
+miss or are not measured are listed in ``signoff/pending``.
 
 .. list-table:: Results at each corner (integ1 extracted, the rest schematic)
    :header-rows: 1
@@ -98,13 +99,13 @@ figures are missing. The rows that miss or are not measured are listed in ``sign
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
      - 2.014
-     - stopped
      - 2.012
+     - 2.010
      - step
    * - DC gain
      - +/-0.5 dB
-     - -0.07
-     - stopped
+     - -0.06
+     - -0.06
      - -0.10
      - step
    * - attenuation at 20 kHz
@@ -197,12 +198,11 @@ Step response
 
 .. image:: step.png
 
-Step response at tt and 1.08 V on the integ1 schematic, from the CI run before the whole filter moved
-onto the extracted core (step bench, the same as
-``signoff sim signoff/scalp.toml step --corner tt --at vdd=1.08``). The upper plot is vout as the
-SAR load holds it, against the ideal H(z) driven by the same input; the dip near period 31 is the
-first trial code of the calibration. The lower plot is the magnitude of the second-order fit,
-whose -3 dB frequency is 2.002 kHz, with a DC gain of -0.10 dB.
+Step response at tt and 1.08 V with the extracted integ1 core (step bench, ``signoff sim
+signoff/scalp.toml step --corner tt --at vdd=1.08``, the deck that CI runs). The upper plot is
+vout as the SAR load holds it, against the ideal H(z) driven by the same input; the marks near
+period 31 are the trial codes of the calibration. The lower plot is the magnitude of the
+second-order fit, whose -3 dB frequency is 2.014 kHz, with a DC gain of -0.07 dB.
 
 Layout
 ------

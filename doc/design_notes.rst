@@ -132,12 +132,17 @@ gave these counts of decisions against a clear input:
      - 0
      - 0
      - 0
+   * - trap, reltol 1e-3, trtol 3, xmu 0.49
+     - 0
+     - 0
+     - 0
 
 At reltol 1e-3 the error allowed on the comparator's floating nodes is near a millivolt, and a
 tighter truncation tolerance keeps the step size small enough around each strobe. Reltol 3e-4
 costs 2.5 times as many iterations in the whole filter (cost table below), so every deck in which
 the latch acts runs trapezoidal integration with trtol 3 (``set xtrtol=3`` where the co-simulated
-logic is present). The trim, step and tone
+logic is present). Every such deck but the trim deck is damped by xmu 0.49, for the stops
+described below under the step at slow. The trim, step and tone
 benches count their own decisions against a clear input, so a run in which the comparator misreads
 fails a row.
 
@@ -407,6 +412,74 @@ about as much a period. The
 comparator table above found xmu 0.499 free of wrong decisions at tt, slow and fast, so it is the
 candidate for every whole-filter deck, once a full run with the 60 mismatch samples has been
 made with it.
+
+The second attempt put xmu 0.499 into the step deck itself and ran it at every corner
+(``signoff sim signoff/scalp.toml step --corner tt,slow,fast``, on a quiet machine). The run at
+tt, which the plain rule takes through, stopped at 671.10 us, in period 80, 215 ns after ph2
+rises, again with "trouble with node ph1" and after 12 successive cuts of the step from about
+25 ns to 1.25e-19 s. The phase nodes still rang at every step before it, ph1 by +/-2.5 uV with
+almost no decay, because 0.499 damps the trapezoidal rule's stiff modes by only 0.4% a step. A
+Newton solve that fails even at a step of 1e-18 s points at an iteration that does not settle
+rather than at the step control, and both stops come in the same quiet stretch of ph2, where
+the step has grown to 20 to 30 ns.
+
+The third attempt damps the rule ten times harder, with xmu 0.49 (4% a step), in the step deck
+(``signoff sim signoff/scalp.toml step --corner tt,slow,fast``, five decks on the machine). All
+four runs went through. The figures agree with the plain rule's at tt and fast within 0.002 kHz
+and 0.01 dB, and the damping costs no iterations: 708,527 at tt against 740,023 for the plain
+rule in the CI run of a7d785a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f3db (kHz)
+     - DC gain (dB)
+     - s3 minimum (V)
+     - A-copy droop (mV)
+     - Wrong decisions
+     - User CPU s a period
+   * - tt
+     - 2.0140
+     - -0.065
+     - 0.292
+     - 0.016
+     - 0
+     - 6.73
+   * - tt at 1.08 V
+     - 2.0137
+     - -0.071
+     - 0.265
+     - 0.014
+     - 0
+     - 6.49
+   * - slow
+     - 2.0125
+     - -0.065
+     - 0.267
+     - 0.012
+     - 0
+     - 6.70
+   * - fast
+     - 2.0105
+     - -0.097
+     - 0.323
+     - 0.355
+     - 0
+     - 6.87
+
+The rising step at slow (``make falling``, the same deck) also went through: 2.0134 kHz,
+-0.050 dB and 0.230 V on s3, with no decision against its input. The comparator bench under xmu
+0.49 decides every input right at tt, slow and fast, and at all five crossing corners, including
+ss_bcs, where the plain rule stopped at 191.58 us (``signoff sim crossings/scalp.toml comparator
+--corner ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs``). The stopband runs went through with it
+(39.13, 39.13 and 39.12 dB at tt, slow and fast). The trim deck with its 60 mismatch samples was
+run with xmu 0.49 as well (``signoff sim signoff/scalp.toml trim stopband outstage comparator``),
+and sample 16 at 105 C stopped at 299.91 us, on the ph2e fall of the fifth strobe, while the
+latch regenerated ("cause unrecorded"), the class of stop described above under stops where ph2e
+falls. Under the plain rule all 60 samples went through in both CI runs on the extracted core, so
+the trim deck keeps it. The step, stopband, outstage, comparator and cost decks run with xmu
+0.49.
 
 Summing-side island on the extracted core
 -----------------------------------------
@@ -789,6 +862,61 @@ second costs about 3.1 ms an iteration against 2.4 ms on a quiet machine, so the
 machine of 2 cores would take about four hours, over the two-hour limit of a CI run. Under 60
 minutes on 8 cores needs about 4 CPU s a period at full load, a third less than now.
 
+With the whole filter on the extracted integ1 core (clean-clone CI run of commit a7d785a) the
+whole-filter runs took 572 minutes of elapsed time at full load, read from each run's log, and
+the spec stage of ``signoff run`` took 73 minutes, so CI was bound by the total work on 8 cores
+and no longer by the longest run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Periods
+     - Iterations a period
+     - Elapsed s a period at full load
+     - Elapsed minutes
+   * - step (tt, tt at 1.08 V, slow to its stop, fast)
+     - 4
+     - 1,378
+     - 1,937
+     - 6.92
+     - 158.9
+   * - stopband
+     - 3
+     - 462
+     - 1,995
+     - 7.71
+     - 59.4
+   * - trim, nominal
+     - 3
+     - 150
+     - 1,950
+     - 6.74
+     - 16.9
+   * - trim, 30 samples at slow and -40 C
+     - 30
+     - 1,500
+     - 1,875
+     - 7.37
+     - 184.2
+   * - trim, 30 samples at slow and 105 C
+     - 30
+     - 1,500
+     - 1,823
+     - 6.11
+     - 152.6
+
+A ``perf`` profile of the step run at tt (20 s of samples) put 64% of the time in the kit's
+PSP model (57% in its evaluation, 7% in loading its Jacobian and right-hand side), 15% in the
+maths library's pow, log and exp that the model calls, and most of the rest in ngspice's own
+solver and bookkeeping. The kit ships its PSP model compiled for a generic x86-64 without FMA.
+The same Verilog-A source compiled by OpenVAF for x86-64-v3 (AVX2 and FMA) ran the first 12
+periods of the step deck in 74.6 CPU s of user time against 73.3 s with the kit's build, with
+the same 22,268 iterations, so the model is used as shipped. The cost is set by the iteration
+count times the number of transistors (600 in the top level, 180 of them in the phase
+generator), and a CI run under 60 minutes needs the whole-filter work cut by about 45%.
+
 Output read on the SAR gate's own edge
 --------------------------------------
 
@@ -1059,3 +1187,20 @@ strobe enable high in exactly five periods. The comparator decides every input r
 them, the +/-0.3 mV inputs after a decision of the other sign included, but at ss_bcs the run
 stops at 191.58 us on a strobe ("trouble with node xpk.ref"), so regeneration stops are not gone
 at every crossing and that case stands in ``signoff/pending``.
+
+``make crossings`` was then run whole on the extracted integ1 core (``signoff sim
+crossings/scalp.toml`` with the benches and corners of the Makefile, two cores). The integ1 rows
+are met at all five corners: integ1_drift 0.046 to 0.079% (worst at ss_bcs), integ1_drift_full
+0.40 to 1.007% (worst at ss_hot, against 1.15%), the s1 island balance 2.4 to 5.9 pA and OTA1's
+phase margin 76.6 to 81.6 degrees. The rows of the other benches read as before: the OTA's gain
+misses at ss_hot and ff_hot_low (33.7 and 37.5 dB), the full-scale settling misses at ss_hot
+and ff_wcs (1.134 and 0.989 mV), and the comparator run at ss_bcs stops at 191.58 us as before. One run that went
+through on the schematic core stopped: the integ2 bench at ff_cold with the positive input sign,
+at 116.87 us ("timestep too small", "trouble with node clk"), so its integ2_drift, s2 rail
+margin, B idle loss and vcmi settling have no figure at ff_cold. That bench's other sign at
+ff_cold and both signs at the other four corners went through.
+
+With xmu 0.49 in the outstage deck (``signoff sim crossings/scalp.toml outstage --corner
+ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs``) the full-scale settling reads 1.146 mV at ss_hot and
+1.004 mV at ff_wcs, and the Cf offset difference (0.311 mV), the hold change (0.133 mV) and the
+island balance (10.3 pA) stay met at all five.

@@ -320,3 +320,16 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - The SAR reset stays 20 ns after the ph1 fall, because the cluster move it would have
        served saved nothing. A reset inside ph2 was run once and kept the read intact.
      - Trim run at tt with the moved reset (design notes, cost of a whole-filter period).
+   * - R25
+     - On the extracted core the 345-period step run at slow stops with "timestep too small" in a
+       quiet stretch of ph2, while the plain trapezoidal rule leaves the stiff phase nodes ringing
+       by microvolts at every step; the comparator bench stops the same way at ss and bcs
+       passives.
+     - high
+     - The step, stopband, outstage and comparator decks damp the rule with xmu 0.49, which
+       costs no iterations in the step deck. xmu 0.499 was too weak and moved the stop to tt.
+       The trim deck keeps the plain rule, under which its 60 mismatch runs go through, because
+       one of them stopped on a strobe under xmu 0.49.
+     - The step rows at tt, 1.08 V, slow and fast in CI, ``make falling``, and the comparator
+       bench at the sign-off and crossing corners (design notes, step at slow stops on the
+       extracted core).

@@ -23,7 +23,7 @@ def find(folder, name):
     return found[0]
 
 
-def plot_step(folder, target):
+def plot_step(folder, target, netlist):
     data = waves.read(find(folder, "step.dat"), step.COLUMNS)
     vdd = sampling.supply(data)
     drive, output, edges = sampling.drive_and_output(data, vdd)
@@ -35,7 +35,7 @@ def plot_step(folder, target):
 
     ideal = lfilter(IDEAL_NUMERATOR, IDEAL_DENOMINATOR, drive - drive[0]) + result.level
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=False)
-    top.plot(periods, output * 1e3, ".", markersize=2, label="schematic, sampled on the SAR load")
+    top.plot(periods, output * 1e3, ".", markersize=2, label=f"{netlist}, sampled on the SAR load")
     top.plot(periods, ideal * 1e3, "-", linewidth=0.8, label="ideal H(z)")
     top.set_xlabel("active period")
     top.set_ylabel("vout - vcm (mV)")
@@ -62,8 +62,9 @@ def main():
     parser.add_argument("kind", choices=["step"])
     parser.add_argument("folder")
     parser.add_argument("target")
+    parser.add_argument("--netlist", default="schematic", help="what the run simulated, for the legend")
     arguments = parser.parse_args()
-    plot_step(arguments.folder, arguments.target)
+    plot_step(arguments.folder, arguments.target, arguments.netlist)
 
 
 if __name__ == "__main__":

@@ -28,17 +28,19 @@ strobed when ph2e falls in the five decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The figures below are from the clean-clone CI runs of commits
-d3c6950 and a7d785a, which gave the same figures (`signoff run signoff/scalp.toml`, Sparse
-solver, trapezoidal integration, truncation tolerance 3; SIGNOFF OPEN in 89 minutes on 8 cores). One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is
-1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C. The step run at
-slow stopped in that run, so its figures are missing (see `signoff/pending`).
+estimated wire and plate loads. The step and stopband figures are from `signoff sim
+signoff/scalp.toml step stopband` runs of the committed decks, and the rest from the clean-clone
+CI run of commit a7d785a, whose trim, loop, startup, integ1 and noise decks are unchanged (Sparse
+solver, trapezoidal integration at truncation tolerance 3, damped by xmu 0.49 in every deck but
+the trim deck). One bench at one
+corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 C, slow is ss at
+1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.014 | | | step |
-| -3 dB frequency | 1.8 to 2.2 kHz | 2.014 | stopped | 2.012 | step |
-| DC gain | +/-0.5 dB | -0.07 | stopped | -0.10 | step |
+| -3 dB frequency | 1.8 to 2.2 kHz | 2.014 | 2.012 | 2.010 | step |
+| DC gain | +/-0.5 dB | -0.06 | -0.06 | -0.10 | step |
 | attenuation at 20 kHz | 36 dB min | 39.1 | 39.1 | 39.1 | stopband |
 | offset after trim, nominal devices | +/-3 mV | +0.96 | +0.77 | -1.51 | trim |
 | SAR-load pedestal, nominal devices | printed | +0.04 | +0.30 | -0.02 | trim |
@@ -64,8 +66,8 @@ an input beyond 0.5 mV. The trimmed offset is vout as the SAR load samples it, a
 The project's own rows (summing nodes, integrator drift, the charge balance of the s1 and s3
 islands, comparator decisions and strobes, output stage, switches) are in `signoff/scalp.toml`. `make crossings`
 results and misses are in `doc/design_notes.rst`. The rising-step run at slow is outside CI
-(`make falling`: 2.005 kHz, -0.11 dB, met, on the circuit before the five-strobe latch and the
-Sparse solver). Every row that misses or is not built stands in `signoff/pending`.
+(`make falling` on the extracted core: 2.013 kHz, -0.05 dB, 0.230 V on s3, met). Every row that
+misses or is not built stands in `signoff/pending`.
 
 ## Ports
 

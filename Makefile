@@ -3,12 +3,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 STEP_RUN := build/signoff/scalp.sim.step/spec/step/tt_vdd_1.08
 
-.PHONY: all rtl layout step test unit signoff gmid cpu crossings falling lock clean
+.PHONY: all rtl model layout step test unit signoff gmid cpu crossings falling response lock clean
 
 all: step
 
 rtl:
 	$(MAKE) -C rtl all
+
+# the real-number model, in icarus and verilator
+model:
+	$(MAKE) -C model all
 
 # integ1 core and its device netlist, for signoff/integ1.toml, and the wiring of its ph1 loop
 # for the loop bench
@@ -24,11 +28,11 @@ step: rtl
 
 test: unit signoff
 
-unit: rtl
+unit: rtl model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
-signoff: rtl layout
+signoff: rtl model layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "$(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -51,6 +55,12 @@ CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs
 CROSSING_BENCHES := tgate rshunt ota loop loop_out startup ctrl phasegen comparator integ1 integ2 outstage
 crossings: rtl
 	$(SIGNOFF) sim crossings/scalp.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+# the model's frequency response from 10 hz to 60 khz against the ideal h(z), outside ci, with the
+# parameters of the last model bench run at tt (RESPONSE_PARAMS=... for another)
+RESPONSE_PARAMS ?= build/signoff/scalp.sim.model_blocks/spec/model_blocks/tt/model_params.json
+response: model
+	$(PYTHON) -m scalp.response --params $(RESPONSE_PARAMS) --out build/response
 
 # copy of the locked limits; run by hand when the lock changes
 lock:

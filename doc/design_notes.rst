@@ -691,6 +691,74 @@ Sample 3 at -40 C stopped at 124.91 us and has no figure.
 The two windows agree within 0.07 mV, against the 0.3 mV that the offset budget gives the
 unsettled integrator part.
 
+Real-number model
+-----------------
+
+``model/scalp_model.sv`` solves one charge balance a transfer on each summing island, in the
+order that the switches freeze the charge: at each ph1e fall OTA2's positive half takes the A
+copy that selp selects, then OTA1 takes G's sample of vin and Cp's sample of v2, and the other A
+copy samples v1; at each ph2e fall the negative half does the same with G's charge returned, and
+OTA3 moves Cs (v2p - v2n) and the trim DAC's charge onto the cleared Cf. The OTA's static input
+error against its output comes from a DC sweep, and each transfer settles from its start with
+the time constant of its own loop over the time from the phase's rise to the early phase's fall.
+The model instantiates ``rtl/scalp_ctrl.sv`` unchanged, so it runs the same calibration as the
+transistors, and it gives the same samples to the last digit in Icarus and Verilator.
+
+The model bench (``python3 -m scalp.model``) takes every parameter from the netlists and from
+short block runs at its own corner (``scalp/model_params.py`` and ``bench/model_*.spice``):
+each capacitor is the sum of its cap_cmim units at the capacitance that a 1 V/us ramp measures
+for their size, the summing islands carry the C elements on them (the extracted wiring on s1),
+and the OTA's error curve, its gain, its offset and the supply currents come from servo-held
+runs of one OTA with the bias cell. The three settling time constants come from a 10 mV step in
+a copy of each transfer loop with kit capacitors of the measured values. Two things had to be
+mended in that deck before the fit held: the step kicked vcmi through the input pair and left a
+1% tail with the divider's 0.4 us time constant, so the loop's reference input now takes vcmi
+through a buffer; and leakage into the held summing node moved the output by about 1 uV/us, as
+much as the last 0.1% of the step, so each loop runs beside a copy without the step and the
+difference is fitted. The comparator's offset and resolution are 0 in the model, because no
+block run gives them yet, and that part stands in ``signoff/pending``.
+
+.. list-table:: Block-simulated parameters (``signoff sim signoff/scalp.toml model``)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - 11.5 um cap_cmim unit (fF)
+     - 200.2
+     - 220.0
+     - 180.4
+   * - OTA gain at vcm (dB)
+     - 60.0
+     - 61.3
+     - 57.0
+   * - OTA1, OTA2, OTA3 time constant (ns)
+     - 21, 28, 495
+     - 20, 27, 454
+     - 23, 31, 539
+   * - vret - vcmi (mV)
+     - -0.73
+     - +0.87
+     - -2.67
+   * - three OTAs and bias (uA)
+     - 30.9
+     - 28.2
+     - 34.2
+
+OTA3's time constant, with the 8 pF hold and the 2 pF SAR load on its output, is about twice the
+0.25 us of the settling budget, so its transfer is within 0.1% only after about 3.7 us against
+the 3.5 us of the budget. The transistor rows on the settled output hold it (``output_settled_at_strobe``).
+
+The first planted fault for the model drew the nmos cascode bias diode ten times wider (1.8u for
+0.18u). The OTA's gain fell to 16 V/V, the settling fit found the output still moving by 0.05 to
+0.18% of its step at the end of the run, and the model bench stopped with that message at every
+corner, so the fault was caught by a failed measurement and not by a row on a model figure. The
+planted fault (``cascode_bias_diode_wide``) draws the diode five times wider instead (0.9u): the
+OTA's gain falls to 73, 111 and 56 V/V at tt, slow and fast, and the model's DC gain reads -0.60,
+-0.39 and -0.80 dB, so ``model_dc_gain`` fails at tt and fast (``signoff sim
+signoff/scalp.toml model_blocks --corner tt,slow,fast`` on a patched copy).
+
 Cost of a whole-filter period
 -----------------------------
 

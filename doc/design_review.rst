@@ -25,8 +25,9 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - The trial code is set on clk falling and its charge enters in the ph2 of the same period.
        The latch is strobed when ph2e falls, on the vout of that trial, and the logic registers
        the decision on the next clk rising (changed from the ph1e strobe by R6).
-     - RTL testbench (every code, both signs, latency modelled). Trim bench prints the trial
-       code and vout at each decision period.
+     - Logic testbench around the real-number model in Icarus and Verilator (every code, both
+       signs, the model's own latency, reset mid-search). Trim bench prints the trial code and
+       vout at each decision period.
    * - DR2
      - An A-copy select clocked on clk rising changes 1 to 2 ns after ph1 rises, so the copy that
        should deliver samples first.

@@ -290,6 +290,26 @@ def ota_parts(spectra):
     return parts
 
 
+def single_ended_parts(spectra):
+    """In-band output rms (V) of OTA1 and OTA2 in a plain single-ended filter of the same capacitors.
+
+    One half alone, read with Cs/Cf = 1 for the same DC gain, takes each OTA's sample once a period
+    and subtracts nothing, so its flicker noise passes. G is not shared there, so it joins s1 like C.
+    """
+    frequency = band_grid()
+    x = delay(frequency)
+    den = denominator(frequency)
+    transfers = {
+        "s1": A * x * (G + C + D * (1 - x)) / den,
+        "s2": D * (1 - x) * (B * (1 - x) + F + A) / den,
+    }
+    parts = {}
+    for node, whole in transfers.items():
+        even, odd = alias_sums(*spectra[node], frequency)
+        parts[node] = band_rms(frequency, folded(even, odd, whole, 0.0, frequency))
+    return parts
+
+
 def temperature_from_environment():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None or not text.strip():
@@ -312,6 +332,7 @@ def main():
 
     ktc = ktc_parts(temperature)
     ota = ota_parts(spectra)
+    single = single_ended_parts(spectra)
     ktc_total = math.sqrt(sum(value**2 for value in ktc.values()))
     ota_total = math.sqrt(sum(value**2 for value in ota.values()))
     total = math.hypot(ktc_total, ota_total)
@@ -322,6 +343,8 @@ def main():
         print(f"noise_ktc_{name}_uvrms = {value * 1e6:.3f}")
     for index, node in enumerate(NODES, start=1):
         print(f"noise_ota{index}_uvrms = {ota[node] * 1e6:.3f}")
+    for index, node in enumerate(("s1", "s2"), start=1):
+        print(f"noise_ota{index}_single_ended_uvrms = {single[node] * 1e6:.3f}")
     print(f"noise_ktc_uvrms = {ktc_total * 1e6:.3f}")
     print(f"noise_ota_uvrms = {ota_total * 1e6:.3f}")
     print(f"noise_hold_gain = {hold_gain:.4f}")

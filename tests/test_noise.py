@@ -154,6 +154,26 @@ def test_slow_output_stage_noise_reaches_vout_as_an_offset_would():
     assert output_stage_rms(density) == pytest.approx(expected, rel=0.02)
 
 
+def integrator_parts(density):
+    spectra = {node: (FREQUENCY, density) for node in noise.NODES}
+    return noise.ota_parts(spectra), noise.single_ended_parts(spectra)
+
+
+def test_flicker_noise_of_the_integrators_cancels_only_in_p2d():
+    # 1/f power: the two halves' samples, half a period apart, leave about a quarter in band
+    p2d, single = integrator_parts(1e-6 / np.sqrt(FREQUENCY))
+    for node in ("s1", "s2"):
+        assert single[node] > 3 * p2d[node]
+
+
+def test_white_integrator_noise_is_not_cancelled():
+    # unrelated samples add as powers, and p2d halves the gain of each of its two streams, so at s2
+    # the single half has root 2 more; at s1 p2d's shared g carries each sample into both halves
+    p2d, single = integrator_parts(np.full(FREQUENCY.shape, 30e-9))
+    assert single["s2"] == pytest.approx(math.sqrt(2) * p2d["s2"], rel=0.05)
+    assert single["s1"] == pytest.approx(p2d["s1"], rel=0.05)
+
+
 # whole run and bad inputs
 
 def test_main_prints_every_part(tmp_path, monkeypatch, capsys):

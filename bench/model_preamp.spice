@@ -7,13 +7,18 @@ vsupp vddp 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
 xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
-vvcm vcm 0 {vdd/2}
+vvcm vcms 0 {vdd/2}
+rvcm vcms vcm 1k
 
-* phases with 50 ns gaps and ph1e falling 40 ns before ph1
-vph1 ph1 0 pulse(0 {vdd} 50n 1n 1n {per/2-101n} {per})
-vph1e ph1e 0 pulse(0 {vdd} 50n 1n 1n {per/2-141n} {per})
-vph2 ph2 0 pulse(0 {vdd} {per/2+50n} 1n 1n {per/2-101n} {per})
-ven en 0 {vdd}
+* phases with 50 ns gaps and ph1e falling 40 ns before ph1, each from a kit inverter
+vph1n ph1n 0 pulse({vdd} 0 49.5n 1n 1n {per/2-101n} {per})
+vph1en ph1en 0 pulse({vdd} 0 49.5n 1n 1n {per/2-141n} {per})
+vph2n ph2n 0 pulse({vdd} 0 {per/2+49.5n} 1n 1n {per/2-101n} {per})
+xiph1 ph1 ph1n vdd 0 sg13g2_inv_1
+xiph1e ph1e ph1en vdd 0 sg13g2_inv_1
+xiph2 ph2 ph2n vdd 0 sg13g2_inv_1
+venn enn 0 0
+xien en enn vdd 0 sg13g2_inv_1
 
 xpre vcm vcm outp outn ph1 ph1e ph2 en vbn vddp 0 preamp
 

@@ -8,15 +8,16 @@ vsupo vddo 0 {vdd}
 ib 0 ibias dc 1u
 rib ibias 0 100meg
 xbias ibias vbp vcp vcn vbn vcmi vret vdd 0 bias
-vvcm vcm 0 {vdd/2}
+vvcm vcms 0 {vdd/2}
+rvcm vcms vcm 1k
 
 * The step kicks vcmi through the input pair, and vcmi recovers through its divider in 0.4 us,
-* which left a tail of 1% of the step on the output. The ota's reference input therefore takes
-* vcmi through a unity buffer, so that the fit sees the loop's own settling.
-evcmi vcmib 0 vcmi 0 1
-xdut vcmib s out vbp vcp vcn vbn vddo 0 ota
+* which leaves a tail of 1% of the step on the output. The filter's otas see the same kick, so
+* the tail is kept and the time constant is taken from the 0.1% settling time.
+xdut vcmi s out vbp vcp vcn vbn vddo 0 ota
 xcaps out s step 0 loop
-vstep step vcm pwl(0 0 3u 0 3.001u 10m)
+vstep steps vcm pwl(0 0 3u 0 3.001u 10m)
+rstep steps step 1k
 
 * reset as in the integrators, s on vret and out on vcm, released at 1 us by ideal switches, so
 * no channel charge enters the loop
@@ -31,8 +32,7 @@ srout out vcm rst 0 reset
 ib0 0 ibias0 dc 1u
 rib0 ibias0 0 100meg
 xbias0 ibias0 vbp0 vcp0 vcn0 vbn0 vcmi0 vret0 vdd 0 bias
-evcmi0 vcmib0 0 vcmi0 0 1
-xdut0 vcmib0 s0 out0 vbp0 vcp0 vcn0 vbn0 vddo 0 ota
+xdut0 vcmi0 s0 out0 vbp0 vcp0 vcn0 vbn0 vddo 0 ota
 xcaps0 out0 s0 vcm 0 loop
 srs0 s0 vret0 rst 0 reset
 srout0 out0 vcm rst 0 reset

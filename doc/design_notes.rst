@@ -710,12 +710,20 @@ each capacitor is the sum of its cap_cmim units at the capacitance that a 1 V/us
 for their size, the summing islands carry the C elements on them (the extracted wiring on s1),
 and the OTA's error curve, its gain, its offset and the supply currents come from servo-held
 runs of one OTA with the bias cell. The three settling time constants come from a 10 mV step in
-a copy of each transfer loop with kit capacitors of the measured values. Two things had to be
-mended in that deck before the fit held: the step kicked vcmi through the input pair and left a
-1% tail with the divider's 0.4 us time constant, so the loop's reference input now takes vcmi
-through a buffer; and leakage into the held summing node moved the output by about 1 uV/us, as
-much as the last 0.1% of the step, so each loop runs beside a copy without the step and the
-difference is fitted. The comparator's offset and resolution are 0 in the model, because no
+a copy of each transfer loop with kit capacitors of the measured values. Leakage into the held
+summing node moved that loop's output by about 1 uV/us, as much as the last 0.1% of the step, so
+each loop runs beside a copy without the step and the difference is read. The step also kicks
+vcmi through the input pair, and vcmi recovers through its divider with a 0.4 us time constant,
+which leaves a tail of about 1% of the step. A first version of the deck held the OTA's reference
+input on vcmi through an ideal buffer, so that a single exponential fitted. That buffer stood
+between two of the IP's blocks, and it hid a kick that the filter's OTAs see as well, so it was
+removed: the deck now takes vcmi from the bias cell, and the time constant is the one that puts
+the model's 0.1% point (exp(-t/tau) from the start of the transfer) where the deck's output
+enters the 0.1% band for the last time. With the tail in it, the time constants are several times
+those of the loops alone. The model's figures moved little between the two decks (at slow
+2.0022 to 2.0010 kHz and -0.038 to -0.052 dB, at tt unchanged to 0.0001 kHz and 0.001 dB,
+``signoff sim signoff/scalp.toml model_blocks --corner tt,slow,fast`` with each deck). The
+comparator's offset and resolution are 0 in the model, because no
 block run gives them yet, and that part stands in ``signoff/pending``.
 
 .. list-table:: Block-simulated parameters (``signoff sim signoff/scalp.toml model``)
@@ -734,9 +742,9 @@ block run gives them yet, and that part stands in ``signoff/pending``.
      - 61.3
      - 57.0
    * - OTA1, OTA2, OTA3 time constant (ns)
-     - 21, 28, 495
-     - 20, 27, 454
-     - 23, 31, 539
+     - 190, 199, 413
+     - 529, 534, 837
+     - 141, 147, 504
    * - vret - vcmi (mV)
      - -0.73
      - +0.87
@@ -746,9 +754,52 @@ block run gives them yet, and that part stands in ``signoff/pending``.
      - 28.2
      - 34.2
 
-OTA3's time constant, with the 8 pF hold and the 2 pF SAR load on its output, is about twice the
-0.25 us of the settling budget, so its transfer is within 0.1% only after about 3.7 us against
-the 3.5 us of the budget. The transistor rows on the settled output hold it (``output_settled_at_strobe``).
+The model against the transistors, each at its own corner (``signoff sim signoff/scalp.toml
+model --corner tt,slow,fast``; the transistor step is the step deck cut to 145 periods, integ1
+extracted, and both fits take the 100 periods after the step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - model -3 dB frequency (kHz)
+     - 2.0018
+     - 2.0010
+     - 2.0009
+   * - transistor -3 dB frequency (kHz)
+     - 2.0139
+     - 2.0126
+     - 2.0105
+   * - model_agreement (%, limit +/-3)
+     - -0.60
+     - -0.58
+     - -0.48
+   * - model DC gain (dB)
+     - -0.044
+     - -0.052
+     - -0.064
+   * - transistor DC gain (dB)
+     - -0.064
+     - -0.065
+     - -0.097
+   * - THD, 200 mV peak at 1 kHz, model (dBc)
+     - -81.6
+     - -83.4
+     - -76.8
+
+The 100-period fit of the transistor step agrees with the step bench's 300-period fit (2.0140,
+2.0125 and 2.0105 kHz) within 0.0001 kHz. The model reads about 12 Hz lower than the transistors
+at every corner and 0.02 to 0.03 dB less DC loss. The model holds no switch charge, which the
+transistor benches show as a few tenths of a percent of drift (integ1 and integ2 rows), and it
+takes the OTA gain at DC, so this residue is not analysed further.
+
+At slow OTA3's loop in that deck enters its 0.1% band 5.8 us after the step, later than the
+3.5 us of the settling budget, because of vcmi's tail. In the filter the output-stage rows on the
+settled output (``output_settled_at_strobe``, 0.5 mV at most) are met at every corner on the
+transistors, so the deck's kick is harsher than the filter's, and the model is pessimistic there.
 
 The first planted fault for the model drew the nmos cascode bias diode ten times wider (1.8u for
 0.18u). The OTA's gain fell to 16 V/V, the settling fit found the output still moving by 0.05 to

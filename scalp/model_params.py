@@ -69,8 +69,7 @@ ISLANDS = {
 LEAF = ("integ1",)
 CELLS = ("integ1", "integ2", "outstage", "trimdac")
 
-TAIL = 0.1       # settling fit from 10% of the step left
-FLOOR = 1e-3     # to 0.1%
+FLOOR = 1e-3     # settling band, 0.1% of the step
 SERVO_HOLD = 1e-3
 GAIN_SPAN = 0.01
 
@@ -436,8 +435,12 @@ def write_curve(path, swing, error, vcm, offset, gain):
 # settling
 
 def settling_tau(time, out, start):
-    """Time constant of the last part of the approach after a step at start: from 10% to 0.1%
-    of the step left, fitted to the logarithm of what is left."""
+    """Single time constant that gives the measured 0.1% settling time after a step at start.
+
+    The loop rings a little and vcmi, kicked by the step through the input pair, recovers more
+    slowly than the loop, so the approach is no single exponential. The model settles each
+    transfer as exp(-t / tau), and this tau puts its 0.1% point where the circuit's is.
+    """
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
     if time.shape != out.shape or time.size < 20:
@@ -464,28 +467,18 @@ def settling_tau(time, out, start):
 
     left = np.abs((out - final) / step)
     index = np.nonzero(after)[0]
-    above = index[left[index] >= TAIL]
-    if above.size == 0:
-        raise ParameterError("settling: the output is never 10% from its final value")
-    begin = above[-1] + 1
-    below = np.nonzero(left[begin:] <= FLOOR)[0]
-    if below.size == 0:
+    outside = index[left[index] > FLOOR]
+    if outside.size == 0:
+        raise ParameterError("settling: the output is within 0.1% of its final value at the step")
+    exit_index = outside[-1]
+    if exit_index + 1 >= time.size or time[exit_index + 1] >= time[-1] - 0.2 * span:
         raise ParameterError("settling: the output never comes within 0.1% of its final value")
-    end = begin + below[0]
-    if end - begin < 10:
-        raise ParameterError(f"settling: {end - begin} points from 10% to 0.1%, too few for a fit")
 
-    # uniform grid, so the fit weighs time and not the solver's steps
-    grid = np.linspace(time[begin], time[end], 200)
-    logarithm = np.log(np.interp(grid, time[begin:end + 1], left[begin:end + 1]))
-    slope, intercept = np.polyfit(grid, logarithm, 1)
-    if slope >= 0:
-        raise ParameterError("settling: the approach does not decay")
-    residual = np.max(np.abs(logarithm - (slope * grid + intercept)))
-    if residual > 0.3:
-        raise ParameterError(f"settling: the approach is not exponential (log residual {residual:.2f})")
-    return -1.0 / slope
-
+    # last crossing of the band, interpolated on the logarithm of what is left
+    t0, t1 = time[exit_index], time[exit_index + 1]
+    l0, l1 = np.log(left[exit_index]), np.log(max(left[exit_index + 1], 1e-12))
+    crossing = t0 + (t1 - t0) * (l0 - np.log(FLOOR)) / (l0 - l1) if l0 != l1 else t1
+    return (crossing - start) / np.log(1.0 / FLOOR)
 
 def loop_lines(loop, units_by_role, wiring, summing):
     """The subcircuit loop of one settling run, with ports out, s, step and vss."""
@@ -526,6 +519,7 @@ def settle(name, loop, units_by_role, cells, values, root, header, netlist, fold
     start = columns["time"][np.nonzero(rise < 1e-4)[0][-1]]
     response = columns["v(out)"] - columns["v(out0)"]
     return settling_tau(columns["time"], response, start) * 1e9
+
 
 
 # whole measurement

@@ -1,3 +1,4 @@
+import math
 import json
 import os
 import re
@@ -197,10 +198,25 @@ def test_cells_missing_from_netlist_come_from_ip(tmp_path):
 
 # settling fit
 
+# the synthetic output is kicked to three times its step, so it leaves the 0.1% band at
+# tau ln(3000), and the equivalent time constant from vcm is tau ln(3000) / ln(1000)
+KICKED = math.log(3000) / math.log(1000)
+
+
 @pytest.mark.parametrize("tau", [25e-9, 120e-9, 500e-9])
 def test_tau_of_exponential(tau):
     time, out = waves.step_response(tau)
-    assert model_params.settling_tau(time, out, waves.STEP_TIME) == pytest.approx(tau, rel=0.01)
+    assert model_params.settling_tau(time, out, waves.STEP_TIME) == pytest.approx(tau * KICKED, rel=0.01)
+
+
+def test_late_tail_sets_the_settling_time():
+    # a fast approach through the band, then a slow tail of 0.5% (vcmi recovering)
+    time, out = waves.step_response(20e-9, kick=1.0)
+    after = time > waves.STEP_TIME
+    tail = np.where(after, 5e-3 * np.exp(-(time - waves.STEP_TIME) / 400e-9), 0.0)
+    out = out + (-1.5e-3) * tail
+    expected = 400e-9 * math.log(5e-3 / 1e-3) / math.log(1000)
+    assert model_params.settling_tau(time, out, waves.STEP_TIME) == pytest.approx(expected, rel=0.02)
 
 
 def test_tau_of_rising_step_without_kick():
@@ -269,9 +285,9 @@ def test_measure(files, monkeypatch):
     assert values["ota_offset_mv"] == pytest.approx(0.4, abs=1e-3)
     assert values["ota_gbw_mhz"] == pytest.approx(4.5)
     # d_p has six units, b_p and f_p 24, cf_a six
-    assert values["tau1_ns"] == pytest.approx(120.0, rel=0.01)
-    assert values["tau2_ns"] == pytest.approx(480.0, rel=0.01)
-    assert values["tau3_ns"] == pytest.approx(120.0, rel=0.01)
+    assert values["tau1_ns"] == pytest.approx(120.0 * KICKED, rel=0.01)
+    assert values["tau2_ns"] == pytest.approx(480.0 * KICKED, rel=0.01)
+    assert values["tau3_ns"] == pytest.approx(120.0 * KICKED, rel=0.01)
     assert values["idd_ua"] == pytest.approx(31.0)
     assert values["d_ref_mv"] == pytest.approx(-0.7, abs=1e-6)
     assert values["idd_cal_ua"] == pytest.approx(1.4)
@@ -337,7 +353,7 @@ def test_command_line(files, monkeypatch, capsys):
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == set(model_params.FIGURES)
-    assert float(printed["tau2_ns"]) == pytest.approx(480.0, rel=0.01)
+    assert float(printed["tau2_ns"]) == pytest.approx(480.0 * KICKED, rel=0.01)
     record = json.loads((folder / "model_params.json").read_text())
     assert record["note_corner"] == "slow corner at 1.2 V and -40 C"
     assert record["idd_ua"] == pytest.approx(31.0)

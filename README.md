@@ -28,13 +28,13 @@ strobed when ph2e falls in the five decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The step and stopband figures are from `signoff sim
-signoff/scalp.toml step stopband` runs of the committed decks, and the rest from the clean-clone
-CI run of commit a7d785a, whose trim, loop, startup, integ1 and noise decks are unchanged (Sparse
-solver, trapezoidal integration at truncation tolerance 3, damped by xmu 0.49 in every deck but
-the trim deck). One bench at one
-corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 C, slow is ss at
-1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
+estimated wire and plate loads. The transistor figures are from the clean-clone CI run of commit
+df71ac6 (Sparse solver, trapezoidal integration at truncation tolerance 3, damped by xmu 0.49 in
+every deck but the trim deck), whose decks the later commits leave unchanged. The model rows
+come from the real-number model with parameters from block simulations at the same corner,
+read from `signoff sim signoff/scalp.toml model model_blocks --corner tt,slow,fast` runs of the
+committed benches, and the logic row from `make -C rtl test` on the testbench around the model. One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
+tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -42,6 +42,10 @@ corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 
 | -3 dB frequency | 1.8 to 2.2 kHz | 2.014 | 2.012 | 2.010 | step |
 | DC gain | +/-0.5 dB | -0.06 | -0.06 | -0.10 | step |
 | attenuation at 20 kHz | 36 dB min | 39.1 | 39.1 | 39.1 | stopband |
+| -3 dB frequency, model (project row) | 1.8 to 2.2 kHz | 2.002 | 2.001 | 2.001 | model_blocks (model) |
+| DC gain, model (project row) | +/-0.5 dB | -0.04 | -0.05 | -0.06 | model_blocks (model) |
+| model -3 dB frequency against the transistors | +/-3% | -0.60 | -0.58 | -0.48 | model |
+| THD, 200 mV peak at 1 kHz (stretch) | -50 dBc max | -81.6 | -83.4 | -76.8 | model (model) |
 | offset after trim, nominal devices | +/-3 mV | +0.96 | +0.77 | -1.51 | trim |
 | SAR-load pedestal, nominal devices | printed | +0.04 | +0.30 | -0.02 | trim |
 | offset after trim, 30 samples at -40 C | +/-3 mV | | -1.31 to +0.81 | | trim |
@@ -56,7 +60,7 @@ corner is `signoff sim signoff/scalp.toml BENCH --corner C`. tt is 1.2 V and 27 
 | phase margin, OTA3 (worse loop) | 60 deg min | 86.0 | 85.2 | 85.8 | loop |
 | bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
 | in-band noise, estimate (stretch) | 100 uV max | 67.2 | 58.1 | 77.2 | noise |
-| logic failures, unknown outputs, codes | 0, 0, 32 | 0, 0, 32 | | | logic |
+| logic failures, unknown outputs, codes, around the model | 0, 0, 32 | 0, 0, 32 | | | logic |
 | flow violations, worst hold slack | 0, 0 ns | 0, 0.113 ns (fast) | | | flow |
 
 All 60 mismatch trim runs go through, each with five comparator strobes and no decision against
@@ -92,7 +96,8 @@ misses or is not built stands in `signoff/pending`.
 | ip/ | one SPICE subcircuit a block |
 | layout/ | integ1 core drawn with gdstk and the kit's PCells, own LU.b and wide-metal rule scripts |
 | crossings/ | configuration of the corners between the sign-off corners, run by `make crossings` |
-| rtl/ | calibration logic (scalp_ctrl.sv), its testbench and Makefile |
+| rtl/ | calibration logic (scalp_ctrl.sv), its testbench around the model, and Makefile |
+| model/ | real-number SystemVerilog model of the filter, its testbench and Makefile (Icarus and Verilator) |
 | bench/ | ngspice decks, one a bench |
 | scalp/ | measurement code run after each bench, and the gm/ID sweep |
 | flow/ | OpenROAD flow script for the logic |
@@ -103,7 +108,7 @@ misses or is not built stands in `signoff/pending`.
 ## Use
 
 The tools are ngspice with the PDK's OSDI models, Icarus Verilog with ngspice's d_cosim
-interface, KLayout with the kit's PCells, Magic and netgen for the drawn core,
+interface, Verilator 5 for the model and the logic testbench, KLayout with the kit's PCells, Magic and netgen for the drawn core,
 OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and
 `signoff`, the project's sign-off command, which is required. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
@@ -116,6 +121,8 @@ failed is listed in `signoff/pending`.
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |
+| `make model` | the model's Icarus and Verilator images in build/model | about 10 seconds |
+| `make response` | the model's frequency response from 10 Hz to 60 kHz against the ideal H(z), in build/response (outside CI) | about 90 seconds |
 | `make gmid` | gm/ID tables of sg13_lv nmos and pmos at the three corners | a few seconds |
 | `make layout` | the integ1 core, its device netlist, and its extracted wiring for the loop bench | about a minute |
 

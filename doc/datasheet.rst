@@ -150,12 +150,12 @@ latency beyond H(z).
 Performance
 -----------
 
-The transistor figures come from the clean-clone CI run of commit df71ac6, whose decks the later
-commits leave unchanged, with integ1 on its extracted netlist and the other blocks on their
+Every figure comes from the clean-clone CI run of commit 490132f (``.ci/run``, both
+configurations SIGNOFF PASS), with integ1 on its extracted netlist and the other blocks on their
 schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3,
 damped by xmu 0.49 in every deck but the trim deck (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 105 C). The model rows come from ``signoff sim signoff/scalp.toml model
-model_blocks --corner tt,slow,fast``, and the logic row from ``make -C rtl test`` on the testbench around the model. The trimmed offset is vout as the SAR load samples it. The
+fast: ff, 1.32 V, 105 C). The model rows come from the model bench of that run, and the logic
+row from the testbench around the model. The trimmed offset is vout as the SAR load samples it. The
 rows that miss or are not measured are listed in ``signoff/pending``.
 
 .. list-table:: Results at each corner
@@ -413,7 +413,7 @@ middle of a search (``make -C rtl test``: 0 failures, 0 unknown outputs, 32 code
 .. image:: offsets.png
 
 Trimmed offset against the pre-trim offset on the transistors (trim bench, integ1 extracted,
-clean-clone CI run of commit df71ac6, ``python3 -m scalp.plot offsets``): the 30 mismatch samples
+clean-clone CI run of commit df71ac6, ``python3 -m scalp.plot offsets``; the trim deck and the circuit are unchanged since): the 30 mismatch samples
 at the slow corner at -40 C and at 105 C, and the nominal tt, slow and fast runs. Every trimmed
 offset lies between -1.51 and +0.96 mV.
 

@@ -981,6 +981,11 @@ second costs about 3.1 ms an iteration against 2.4 ms on a quiet machine, so the
 machine of 2 cores would take about four hours, over the two-hour limit of a CI run. Under 60
 minutes on 8 cores needs about 4 CPU s a period at full load, a third less than now.
 
+The model bench added three transistor steps of 145 periods. In the clean-clone CI run of
+commit 490132f each took 15.5 to 16.1 minutes of elapsed time at full load, and the whole CI run
+took 87 minutes of wall time and 611 CPU minutes of user time, with the spec stage of ``signoff
+run`` at 77 minutes.
+
 With the whole filter on the extracted integ1 core (clean-clone CI run of commit a7d785a) the
 whole-filter runs took 572 minutes of elapsed time at full load, read from each run's log, and
 the spec stage of ``signoff run`` took 73 minutes, so CI was bound by the total work on 8 cores

@@ -28,12 +28,11 @@ strobed when ph2e falls in the five decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The transistor figures are from the clean-clone CI run of commit
-df71ac6 (Sparse solver, trapezoidal integration at truncation tolerance 3, damped by xmu 0.49 in
-every deck but the trim deck), whose decks the later commits leave unchanged. The model rows
-come from the real-number model with parameters from block simulations at the same corner,
-read from `signoff sim signoff/scalp.toml model model_blocks --corner tt,slow,fast` runs of the
-committed benches, and the logic row from `make -C rtl test` on the testbench around the model. One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
+estimated wire and plate loads. The table's figures are from the clean-clone CI run of commit 490132f
+(`.ci/run`, 8 cores, 87 minutes, both configurations SIGNOFF PASS; Sparse solver, trapezoidal
+integration at truncation tolerance 3, damped by xmu 0.49 in every deck but the trim deck). The
+model rows come from the real-number model with parameters from block simulations at the same
+corner, and the logic row from its testbench around the model. One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -117,7 +116,7 @@ failed is listed in `signoff/pending`.
 | Command | Does | Expected time |
 |---|---|---|
 | `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | 30 to 40 minutes (345 periods at 5.3 to 6.5 CPU s) |
-| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 83 to 89 minutes on 8 cores (about 600 CPU minutes), about five hours on 2 |
+| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 83 to 89 minutes on 8 cores (about 610 CPU minutes), about five hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |

@@ -796,6 +796,14 @@ at every corner and 0.02 to 0.03 dB less DC loss. The model holds no switch char
 transistor benches show as a few tenths of a percent of drift (integ1 and integ2 rows), and it
 takes the OTA gain at DC, so this residue is not analysed further.
 
+Reading the samples of the CI run's model bench beside the transistor step showed that the
+model's step is 0.3 V at every corner (the testbench default), while the transistor deck steps
+by 0.25 V at 1.08 V, so at slow the two responses end at 298 and 248 mV. At tt and fast, where both
+step by 0.3 V, the responses agree within 0.72 and 1.15 mV over the whole record. The slow
+agreement (-0.58%) therefore compares fits to steps of different size, with the model's output
+beyond the vcm +/- 0.25 V range of that supply. The fix, passing the deck's step size to the
+model (``+step_v``), is not yet made, and the item stands in ``signoff/pending``.
+
 At slow OTA3's loop in that deck enters its 0.1% band 5.8 us after the step, later than the
 3.5 us of the settling budget, because of vcmi's tail. In the filter the output-stage rows on the
 settled output (``output_settled_at_strobe``, 0.5 mV at most) are met at every corner on the

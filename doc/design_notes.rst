@@ -804,6 +804,12 @@ agreement (-0.58%) therefore compares fits to steps of different size, with the 
 beyond the vcm +/- 0.25 V range of that supply. The fix, passing the deck's step size to the
 model (``+step_v``), is not yet made, and the item stands in ``signoff/pending``.
 
+The model bench prints no decision count or summing-node minimum for its own transistor step.
+Read from the step.dat files of the CI run of 490132f with the step bench's own functions, each
+of the three runs reached its 1205 us end, made no decision against its input, and kept s3 at
+0.292, 0.267 and 0.323 V at tt, slow and fast (at least 0.1 V). The preamplifier's current deck
+leaves its outputs unloaded, because the latch that follows draws no DC current from them.
+
 At slow OTA3's loop in that deck enters its 0.1% band 5.8 us after the step, later than the
 3.5 us of the settling budget, because of vcmi's tail. In the filter the output-stage rows on the
 settled output (``output_settled_at_strobe``, 0.5 mV at most) are met at every corner on the

@@ -20,14 +20,14 @@ xiph1 ph1 ph1n vdd 0 sg13g2_inv_1
 xiph2 ph2 ph2n vdd 0 sg13g2_inv_1
 xirst rst_n rstn vdd 0 sg13g2_inv_1
 
-* comparator stand-in, decisions 1 0 1 1 0 in active periods 30 to 34 (final code +6)
+* comparator stand-in, decisions 1 0 1 1 0 in active periods 16 to 20 (final code +6)
 * each decision appears when the latch would resolve, 88 ns before clk falls
 * active period p starts at (p + 2) periods, because reset is released in period 0 and run waits two edges
 vcmp cmpn 0 pwl(0 {vdd}
-+ {32.5*per-88n} {vdd} {32.5*per-87n} 0
-+ {33.5*per-88n} 0 {33.5*per-87n} {vdd}
-+ {34.5*per-88n} {vdd} {34.5*per-87n} 0
-+ {36.5*per-88n} 0 {36.5*per-87n} {vdd})
++ {18.5*per-88n} {vdd} {18.5*per-87n} 0
++ {19.5*per-88n} 0 {19.5*per-87n} {vdd}
++ {20.5*per-88n} {vdd} {20.5*per-87n} 0
++ {22.5*per-88n} 0 {22.5*per-87n} {vdd})
 xicmp cmp cmpn vdd 0 sg13g2_inv_1
 
 xdut clk rst_n cmp run selp seln cfsel trim0 trim1 trim2 trim3 trim4 half cal cal_done decide vdd 0 scalp_logic
@@ -52,7 +52,7 @@ xl12 l12 decide ph2 vdd 0 sg13g2_dlhq_1
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vdd) v(decide)
 
 .control
-tran 100n 333.34u
+tran 100n 233.34u
 
 let vh = mean(v(vdd)) / 2
 let per = 8333.333e-9
@@ -77,8 +77,8 @@ echo "cal_cycles = $&cal_cycles"
 echo "run_edge = $&run_edge"
 
 * trial code in the ph1 of each decision period, and the final code
-let k = 30
-while k le 35
+let k = 16
+while k le 21
   let at = (k + 2) * per + per / 4
   meas tran b0 find v(trim0) at=$&at
   meas tran b1 find v(trim1) at=$&at
@@ -92,12 +92,12 @@ while k le 35
   echo "half_p$&k = $&halfbit"
   let k = k + 1
 end
-meas tran f0 find v(trim0) at=39.5*per
-meas tran f1 find v(trim1) at=39.5*per
-meas tran f2 find v(trim2) at=39.5*per
-meas tran f3 find v(trim3) at=39.5*per
-meas tran f4 find v(trim4) at=39.5*per
-meas tran fh find v(half) at=39.5*per
+meas tran f0 find v(trim0) at=25.5*per
+meas tran f1 find v(trim1) at=25.5*per
+meas tran f2 find v(trim2) at=25.5*per
+meas tran f3 find v(trim3) at=25.5*per
+meas tran f4 find v(trim4) at=25.5*per
+meas tran fh find v(half) at=25.5*per
 let trim_final = (f0 gt vh) + 2 * (f1 gt vh) + 4 * (f2 gt vh) + 8 * (f3 gt vh) - 16 * (f4 gt vh)
 let half_final = fh gt vh
 echo "trim_final = $&trim_final"
@@ -129,15 +129,15 @@ echo "seln_edges_in_ph2 = $&seln_edges_in_ph2"
 echo "cfsel_edges_in_ph2 = $&cfsel_edges_in_ph2"
 echo "trim_edges_outside_gap = $&trim_edges_outside_gap"
 
-* strobe enable, changing only in the gap before ph1 and high at the end of ph2 in periods 30 to 34
+* strobe enable, changing only in the gap before ph1 and high at the end of ph2 in periods 16 to 20
 let outside = ((v(ph1) gt vh) + (v(ph2) gt vh) + (v(clk) lt vh)) gt 0
 let wdecide = abs(deriv(v(decide))) * outside
 meas tran vdecide integ wdecide from=1.2*per
 let decide_edges_outside_gap = vdecide / (2 * vh)
 echo "decide_edges_outside_gap = $&decide_edges_outside_gap"
 let decide_periods = 0
-let k = 28
-while k le 36
+let k = 14
+while k le 22
   let at = (k + 3) * per - 100n
   meas tran dk find v(decide) at=$&at
   let high = dk gt vh

@@ -10,11 +10,11 @@ scalp step response for the model's agreement row
 .include ip/scalp.spice
 
 * the step deck's integration, so both benches read the same circuit the same way
-.option method=trap trtol=3 xmu=0.49
+.option method=gear trtol=3
 
 .param step_sign=-1
 .param vstep={step_sign*(vdd < 1.19 ? 0.25 : 0.3)}
-.param tstep={43.75*per}
+.param tstep={30.75*per}
 vvin vins 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1n} {vdd/2+vstep})
 rvin vins vin 1k
 
@@ -24,8 +24,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 +  v(xdut.run) v(xdut.selp) v(xdut.seln) v(xdut.xo.s3)
 
 .control
-* 144.6 periods: the fit needs the settled response, 100 periods after the step
-tran 100n 1205u
+* 81.6 periods: the fit takes the 50 periods after the step
+tran 100n 680u
 let run = v(xdut.run)
 let selp = v(xdut.selp)
 let seln = v(xdut.seln)

@@ -9,14 +9,18 @@ scalp step response
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* damped trapezoidal integration, truncation tolerance 3 and the configuration's reltol, as in the comparator bench.
-* The 345-period run stopped at slow with the plain rule and at tt with xmu 0.499.
-.option method=trap trtol=3 xmu=0.49
+* gear integration, truncation tolerance 3 and the configuration's reltol. Under the damped
+* trapezoidal rule (xmu 0.49) every edge left the kit gates' outputs ringing from step to step
+* (the trim dac's half-step drivers by up to 0.77 v after ph2 rises, decaying 4% a step), and runs
+* of this deck stopped on a newton solve that no step size could bring to converge; gear damps the
+* ringing at once. The run counts its own calibration decisions, so a misread fails a row.
+.option method=gear trtol=3
 
 * full-scale step once calibration is done: 0.25 v at 1.08 v, 0.3 v from 1.2 v
 .param step_sign=-1
 .param vstep={step_sign*(vdd < 1.19 ? 0.25 : 0.3)}
-.param tstep={43.75*per}
+* 29.5 periods after rst_n rises, 7.5 after cal_done
+.param tstep={30.75*per}
 vvin vins 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1n} {vdd/2+vstep})
 rvin vins vin 1k
 
@@ -27,8 +31,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 +  v(xdut.xi2.an0l) v(xdut.xi2.an0r) v(xdut.xi2.an1l) v(xdut.xi2.an1r)
 
 .control
-* 344.6 periods
-tran 100n 2871.67u
+* 181.6 periods: 150 after the step for the fit, 11 time constants of the poles' envelope
+tran 100n 1513.33u
 let run = v(xdut.run)
 let selp = v(xdut.selp)
 let seln = v(xdut.seln)

@@ -21,8 +21,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 .save v(vdd) v(clk) v(ph1) v(ph1e) v(ph2e) v(sar) v(vout) v(xdut.cmp) v(xdut.xla.stb) v(vin) v(vcm) v(xdut.run) v(xdut.xo.s3)
 
 .control
-* 154 periods
-tran 100n 1283.33u
+* 93 periods: 66 to settle from the start of run, then four tone cycles
+tran 100n 775u
 let run = v(xdut.run)
 let s3 = v(xdut.xo.s3)
 let vdd = v(vdd)

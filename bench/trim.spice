@@ -24,8 +24,9 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 +  i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 .control
-* 50 periods
-tran 100n 416.67u
+* 27.5 periods: the trimmed offset is read in periods 22 to 25, and the current over the two
+* periods that end at 225 us
+tran 100n 229.5u
 let run = v(xdut.run)
 let cfsel = v(xdut.cfsel)
 let idd = -i(vdd)

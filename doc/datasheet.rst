@@ -51,10 +51,13 @@ Ports
      - early phases for bottom-plate sampling, falling 40 ns ahead of ph1 and ph2
    * - rst_n
      - digital in
-     - active low, holds every capacitor at its zero state and restarts calibration
+     - active low, holds every capacitor at its zero state and restarts calibration; the code
+       found after it rises is held and meets the trimmed offset at that temperature and supply
+       only, so rst_n is pulsed again after either has changed
    * - vout
      - analog out
-     - filtered output, valid through ph1, into the 2 pF SAR load
+     - filtered output into the 2 pF SAR load; settles in ph1 after the SAR load connects, and
+       is valid at the end of ph1, where the load samples it
    * - cal_done
      - digital out
      - high once the trim is set
@@ -107,10 +110,11 @@ After rst_n rises the input is tied to vcm. The comparator auto-zeroes in ph1 wi
 vcm, amplifies vout in ph2 while the output stage drives it and no SAR load is connected, and is
 strobed when ph2e falls in the five decision periods only. The logic registers each decision on clk rising and sets the next trial
 code on clk falling, so the trial's charge enters in the following ph2. Decisions are taken one
-a period, sign first, in the filter's periods 30 to 34, counted from the first period in which it
+a period, sign first, in the filter's periods 16 to 20, counted from the first period in which it
 runs, which starts at the second clk rise after rst_n rises because of the reset synchronizer.
-The half step and the last bit are set on clk falling of period 35, when cal_done rises, the input
-returns to vin and the comparator is switched off. The output is valid through ph1 and carries one period of
+The half step and the last bit are set on clk falling of period 21, when cal_done rises, the input
+returns to vin and the comparator is switched off. The output settles in ph1 after the SAR load
+connects, is valid at the end of ph1, where the load samples it, and carries one period of
 latency beyond H(z).
 
 .. list-table:: Capacitors (units of 200 fF)
@@ -150,13 +154,21 @@ latency beyond H(z).
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit 490132f (``.ci/run``, both
+Every figure comes from the clean-clone CI run of commit 8257c6c (``.ci/run``, both
 configurations SIGNOFF PASS), with integ1 on its extracted netlist and the other blocks on their
 schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3,
 damped by xmu 0.49 in every deck but the trim deck (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
 fast: ff, 1.32 V, 105 C). The model rows come from the model bench of that run, and the logic
-row from the testbench around the model. The trimmed offset is vout as the SAR load samples it. The
+row from the testbench around the model. The trimmed offset is vout as the SAR load samples it,
+after a calibration at the same temperature and supply (Calibration). The
 rows that miss or are not measured are listed in ``signoff/pending``.
+
+That run had the decisions in periods 30 to 34 and cal_done 36 clk cycles after rst_n. With the
+decisions in periods 16 to 20 no whole CI run has gone through yet, because the step run stops
+(design notes, earlier decisions). ``signoff sim signoff/scalp.toml trim --corner C --samples 0``
+on the new logic (schematic of the other blocks, integ1 extracted) read 22 cycles and trimmed
+offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
+``stopband --corner tt`` read 39.11 dB.
 
 .. list-table:: Results at each corner
    :header-rows: 1
@@ -213,8 +225,8 @@ rows that miss or are not measured are listed in ``signoff/pending``.
    * - model -3 dB frequency against the transistors
      - +/-3%
      - -0.60
-     - -0.58
-     - -0.48
+     - -0.59
+     - -0.47
      - model
      - model, extracted integ1
    * - THD, 200 mV peak at 1 kHz (stretch)
@@ -226,9 +238,9 @@ rows that miss or are not measured are listed in ``signoff/pending``.
      - model
    * - offset after trim, nominal devices
      - +/-3 mV
-     - +0.96
-     - +0.77
-     - -1.51
+     - +0.95
+     - +0.76
+     - -1.52
      - trim
      - extracted integ1
    * - offset after trim, 30 samples at -40 C
@@ -241,7 +253,7 @@ rows that miss or are not measured are listed in ``signoff/pending``.
    * - offset after trim, 30 samples at 105 C
      - +/-3 mV
      -
-     - -1.47 to +0.96
+     - -1.48 to +0.95
      -
      - trim
      - extracted integ1
@@ -400,22 +412,31 @@ tones at 20 kHz at the three corners (stopband bench, integ1 extracted). The mod
 Calibration
 -----------
 
-The filter runs from the second clk rise after rst_n rises. Its step response to the offset that
-enters at the integrators is within 3% of final from its period 29 to 35, so the five decisions
-fall in its periods 30 to 34 (31 to 35 counted from the rising edge of rst_n), and cal_done rises
-in its period 35, the 36th after rst_n rises, against the limit of 40. One trim step is
+The filter runs from the second clk rise after rst_n rises. The output stage's offset appears at
+once, while the part that enters at the integrators' summing nodes rises like the step response
+of H(z). That part is small, because each OTA's offset cancels between the halves. It is budgeted
+at 0.9 mV, which leaves at most 0.3 mV of it unsettled at the first decision. The five decisions
+fall in the filter's periods 16 to 20 (17 to 21 counted from the rising edge of rst_n), and
+cal_done rises in its period 21, the 22nd after rst_n rises, against the limit of 40. One trim step is
 Cu vdd / Cf (2.0 mV at 1.08 V, 2.2 mV at 1.2 V) and the half step adds Cu vcm / Cf after the last
-decision, so the trimmed output ends within half a step of vcm across the +/-30 mV range. The
-logic testbench runs the search around the model in Icarus and Verilator at every one of the 32
-codes, each with offsets of both signs inside its bin, and with rst_n asserted again in the
-middle of a search (``make -C rtl test``: 0 failures, 0 unknown outputs, 32 codes in both).
+decision, so the output ends within half a step of vcm as the comparator reads it in ph2,
+across the +/-30 mV range. As the SAR load samples it, the trimmed offset can lie beyond half a
+step (results table). The logic testbench runs the search around the model in Icarus and
+Verilator at every one of the 32 codes, each with offsets of both signs inside its bin, and with
+rst_n asserted again in the middle of a search (``make -C rtl test``: 0 failures, 0 unknown outputs, 32 codes in both).
+
+The code is found once, after rst_n rises, and then held. The trimmed offset is met at the
+temperature and supply of that calibration. A held code can leave the output offset beyond the
++/-3 mV limit once the temperature or the supply has moved across its range, so rst_n is pulsed
+again after either has changed. The trim bench calibrates at the temperature and supply at which
+it reads the offset, and no run holds a code while either moves.
 
 .. image:: offsets.png
 
 Trimmed offset against the pre-trim offset on the transistors (trim bench, integ1 extracted,
-clean-clone CI run of commit df71ac6, ``python3 -m scalp.plot offsets``; the trim deck and the circuit are unchanged since): the 30 mismatch samples
+clean-clone CI run of commit 8257c6c, ``python3 -m scalp.plot offsets``): the 30 mismatch samples
 at the slow corner at -40 C and at 105 C, and the nominal tt, slow and fast runs. Every trimmed
-offset lies between -1.51 and +0.96 mV.
+offset lies between -1.52 and +0.95 mV.
 
 Layout
 ------

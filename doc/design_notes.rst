@@ -519,7 +519,7 @@ ground or to nets outside the loop) and 41 fF on v1. OTA1's phase margin reads 7
 --corner tt,slow,fast``), against 78.8, 83.5 and 77.7 with the estimates.
 
 Trimmed offset biased low at the slow corner: vcm read inside its own kick
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 In the 30-sample run at slow (CI run of ``signoff run signoff/scalp.toml``) every sample trimmed
 low, -3.13 to -0.73 mV at -40 C and -2.44 to -0.10 mV at 105 C, so the worst samples missed the
@@ -609,7 +609,7 @@ corner, schematic).
 
 The latch was strobed at every ph2e fall from reset release, about 35 times where five decisions
 are needed, and every stop of the earlier runs came during a regeneration. The logic's new
-output ``decide`` is high in periods 30 to 34 only and enables the strobe. It changes on clk
+output ``decide`` is high in the five decision periods only and enables the strobe. It changes on clk
 rising, and both clk edges come while ph2e is low, so an enable taken straight into the strobe
 gate would fire the latch on the clk edge. A ``sg13g2_dlhq_1`` transparent while ph2e is high
 passes the enable, and the strobe (ph2e low and enable high) can then rise only when ph2e falls.
@@ -689,7 +689,9 @@ Sample 3 at -40 C stopped at 124.91 us and has no figure.
      - +0.007
 
 The two windows agree within 0.07 mV, against the 0.3 mV that the offset budget gives the
-unsettled integrator part.
+unsettled integrator part. The run was later cut to 44 periods, with the offset read over periods
+38 to 41 (CI on a slower machine, below), and then to 27.5 periods with the decisions moved to
+periods 16 to 20 (Earlier decisions, below).
 
 Real-number model
 -----------------
@@ -801,8 +803,10 @@ model's step is 0.3 V at every corner (the testbench default), while the transis
 by 0.25 V at 1.08 V, so at slow the two responses end at 298 and 248 mV. At tt and fast, where both
 step by 0.3 V, the responses agree within 0.72 and 1.15 mV over the whole record. The slow
 agreement (-0.58%) therefore compares fits to steps of different size, with the model's output
-beyond the vcm +/- 0.25 V range of that supply. The fix, passing the deck's step size to the
-model (``+step_v``), is not yet made, and the item stands in ``signoff/pending``.
+beyond the vcm +/- 0.25 V range of that supply. The bench now passes the deck's step to the
+model (``+step_v``, 0.25 V at 1.08 V), and at slow the model reads 2.0008 kHz against 2.0128 kHz
+for the transistors, -0.598% (``signoff sim signoff/scalp.toml model --corner slow``, schematic of
+the other blocks, integ1 extracted, 70-period fits).
 
 The model bench prints no decision count or summing-node minimum for its own transistor step.
 Read from the step.dat files of the CI run of 490132f with the step bench's own functions, each
@@ -1054,6 +1058,160 @@ periods of the step deck in 74.6 CPU s of user time against 73.3 s with the kit'
 the same 22,268 iterations, so the model is used as shipped. The cost is set by the iteration
 count times the number of transistors (600 in the top level, 180 of them in the phase
 generator), and a CI run under 60 minutes needs the whole-filter work cut by about 45%.
+
+CI on a slower machine
+----------------------
+
+The clean-clone CI run of commit 8c0b6ba took 131 minutes of wall time and 921 CPU minutes of
+user time, over the two-hour limit of a CI run, on a machine where each CPU second was about 1.5
+times as long as before: the step at tt made the same 708,527 transient iterations as in earlier
+runs, and the step at fast took 3,473 s of ngspice user time against 39.1 minutes before. The
+spec stage took 6,985 s and the planted faults 692 s after it. The elapsed times of that run's
+benches, read from the dates of each run's command and last file, were: trim 462 minutes (63
+runs), step 226 (4), stopband 80 (3), model 69 (3), integ1 18, integ2 15, outstage 13, and under
+6 for each of the others. signoff starts runs in the order of the rows that read them, the
+locked rows first, so the model bench's three transistor steps started after the 60 trim samples,
+92 minutes in, and ran in the tail with three to five of the 8 cores busy. The faults stage was
+set by ``dp_switch_order``, whose row ``integ1_drift`` runs the whole filter for 46 periods a
+corner; its run at fast took 11.5 minutes.
+
+Four cuts were made, each checked on the waveforms of that CI run before it was made:
+
+* Trim runs of 44 periods, with the trimmed offset read over periods 38 to 41 (two periods on
+  each feedback capacitor) in place of 38 to 47. On the 63 trim runs the four-period figure lies
+  within 0.015 mV of the ten-period one (-1.520 to +0.945 mV against -1.509 to +0.959 mV).
+* Stopband runs of 107 periods, with the tone read over four tone cycles from period 80 in place
+  of eight from period 100. The input mux passes the tone from period 36. On the three stopband
+  runs the attenuation reads 39.129, 39.127 and 39.122 dB at tt, slow and fast, against 39.130,
+  39.127 and 39.123 dB.
+* Model transistor steps of 115 periods, with both the model's and the transistors' fits over the
+  70 periods after the step in place of 100. On the three transistor steps the fit gives 2.0139,
+  2.0129 and 2.0103 kHz at tt, slow and fast, against 2.0139, 2.0126 and 2.0104 kHz.
+* ``dp_switch_order`` moved to ``signoff/integ1.toml``, where it fails the core's own drift row
+  (the core bench, 9 periods). ``signoff run signoff/integ1.toml --only faults`` caught it with
+  1.81 to 3.97% at tt, slow and fast and both input signs against the 0.25% limit, and took 228 s
+  for its three faults with four other simulations on the machine.
+
+Together they take about 700 of the 5,650 whole-filter periods out of a CI run. On the changed
+decks (schematic of the other blocks, integ1 extracted): ``signoff sim signoff/scalp.toml trim
+--corner tt,fast --samples 0`` read trimmed offsets of +0.945 and -1.520 mV, 36 cycles to
+cal_done, 5 strobes and no wrong decision at each, and 31.6 uA at tt; ``stopband --corner tt``
+read 39.129 dB; ``model --corner tt`` read 2.0139 kHz on the transistors and 2.0018 kHz on the
+model (-0.60%). ``model_blocks --corner tt`` on a copy patched with
+``cascode_bias_diode_wide`` still reads -0.603 dB against the -0.5 dB limit.
+
+The clean-clone CI run of commit 8257c6c, with these cuts, took 114 minutes 37 s of wall time
+and 861 CPU minutes of user time, with both configurations SIGNOFF PASS, 68 of 68 spec items and
+3 of 3 faults in ``signoff/scalp.toml``, and 3 of 3 faults in ``signoff/integ1.toml``. Its
+machine was slower again: the step at fast took 3,688 s of ngspice user time for 731,168
+iterations (the step at tt made the same 708,527 iterations as before), against 3,473 s in the
+run of 8c0b6ba and 2,346 s in that of 490132f. The 63 trim runs took 26,199 s of user time, 9.5 s
+a period against 8.8 s in the run of 8c0b6ba. The spec stage took 6,488 s and the faults 100 s,
+and ``signoff/integ1.toml`` with ``dp_switch_order`` took about five minutes. The model bench
+started 89 minutes into the spec stage. Scaled by the step's CPU time, the same run would take
+about 107 minutes on the machine of 8c0b6ba's run and about 73 on that of 490132f's, so the
+cuts take about a sixth off and CI stays over the 60 minutes aimed at. A longer
+longest time step was tried and not kept: the cost deck (``make cpu`` at tt, 40 periods, four
+copies side by side) made 1,870, 1,799, 1,762 and 1,739 iterations a period with a longest step
+of 0.1 (as committed), 0.2, 0.4 and 1 us, and took 8.44, 8.31, 8.67 and 9.29 CPU s a period.
+
+The locked row ``offset_trimmed`` has 30 samples, so signoff runs a whole calibration on every
+sample at both temperatures, 60 of the 63 trim runs. The specification checks the trimmed offset
+on the three samples with the largest pre-trim offset of a 30-sample run, and the pre-trim
+offset alone needs only the first 15 periods of a run.
+
+Earlier decisions
+-----------------
+
+The CI run of 8257c6c did not finish within two hours on the machine that gates a landing, and
+its trim runs were half of its work, 44 periods each, of which the first 30 only wait for the
+integrator-path part of the offset to settle. That part enters at the integrators' summing nodes
+and rises like the step response s(n) of H(z). The plan waited for a part of up to 10 mV. Each
+OTA's offset cancels between the P2D halves, so what remains is the unequal switch charge of the
+halves. Fitting c + X s(n) to the held output of periods 3 to 29 of each of that run's 63 trim runs
+(60 mismatch samples at slow, -40 and 105 C, and the nominal tt, slow and fast runs) gives X from
+-0.42 to +0.25 mV, with a standard deviation of 0.16 mV, and fit residues of 0.14 mV at most,
+which are the period-to-period alternation of the two feedback capacitors.
+
+The decisions now fall in the filter's periods 16 to 20 (17 to 21 counted from rst_n), where
+s(n) is 0.66 to 0.80, and cal_done rises 22 clk cycles after rst_n. The part is budgeted at
+0.9 mV, five standard deviations and twice the largest fitted, so that the first decision
+carries at most 0.3 mV of it, the error that the plan allowed. The pre-trim offset is read in
+period 15, the last with code 0, and holds 0.62 of that part. The trimmed offset is read over
+periods 22 to 25, the first four that hold the final code and the half step, and the trim run
+ends after 27.5 periods. The stopband deck starts its tone 14 periods earlier and the step and
+model decks their step 13 periods earlier, and the model bench's transistor step fits 50 periods in place of 70 (on the three transistor
+steps of the CI run of 8257c6c that moves the transistors' -3 dB point by 0.07% at most and the
+model's error by 0.08% at most). The same cut passes the deck's step size to the model.
+
+Trim runs of the new logic at each corner (``signoff sim signoff/scalp.toml trim --corner C
+--samples 0``, 30-period deck, schematic of the other blocks, integ1 extracted, read again over
+periods 22 to 25 from the same waveforms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - pre-trim offset, period 15 (mV)
+     - +4.11
+     - -0.45
+     - +9.61
+   * - final code
+     - +1
+     - -1
+     - +4
+   * - trimmed offset, periods 22 to 25 (mV)
+     - +0.85
+     - +0.63
+     - -1.60
+   * - trimmed offset, periods 24 to 27 (mV)
+     - +0.87
+     - +0.68
+     - -1.58
+   * - trimmed offset in the CI run of 8257c6c, decisions in periods 30 to 34 (mV)
+     - +0.95
+     - +0.77
+     - -1.52
+   * - calibration cycles
+     - 22
+     - 22
+     - 22
+
+Each run made five strobes and no decision against an input beyond 0.5 mV. The tt run made
+57,493 transient iterations in 30 periods, against 85,244 in 44 for the same corner before.
+``signoff sim signoff/scalp.toml stopband --corner tt`` (93 periods) read 39.112 dB, 0.017 dB
+below the 107-period deck, and ``model --corner slow`` is the run quoted under the real-number
+model.
+
+In the clean-clone CI run of the first version of this change, with the step 14 periods earlier
+(at 29.75 periods), the step at fast stopped with "timestep too small" on ph1 at 387.47 us, at
+the clk fall of period 46, with a step of 1.25e-19 s. A copy of that deck cut to 400 us stopped
+at the same instant, the same copy with ``itl4=50`` stopped there after exactly the same iteration
+count, so no Newton solve had reached its iteration limit, and the same copy with the step one
+period later (30.75 periods) ran through. The step and the model's transistor step now come at
+30.75 periods. This is the kind of stop described under the step at slow: it depends on the
+numerical path, and a changed path can meet another one.
+
+It did meet another one. In the clean-clone CI run of commit 9e4790e, with the step at 30.75
+periods, the step at tt stopped with "timestep too small" (cause unrecorded, step 1.25e-19 s) at
+704.43 us, in period 84, 258 ns after ph2 rises. Its last written points show ph1 alternating
+between +0.27 and -0.10 uV and the SAR node between +6.5 and -5.9 uV from point to point, the
+ringing of the trapezoidal rule on stiff nodes. The CI run was stopped there, and the same
+commit's rows at tt cannot be met while the run stops, so that commit is not a candidate for
+landing. A copy of the comparator bench with xmu 0.45 in place of 0.49 stopped at tt at
+33.24 us ("trouble with node clk"), so more damping alone is not the fix either. Each of these
+stops came after a cut of the step by a factor of eight at each of about a dozen successive
+points, the cut that ngspice makes when a Newton solve fails to converge, and ``itl4=50`` did not
+move the fast stop by one iteration. A hysteresis of 0.4 to 0.6 vdd on the logic's input bridges
+(an ideal threshold at vdd/2 as committed) did not move it either, while the tt copy with that
+hysteresis ran past 712 us. A tt copy under gear integration ran past 712 us as well, with 235,554
+transient iterations against 162,634 for the trapezoidal copy with the hysteresis, 45% more, and
+gear misread the comparator at fast (comparator table above). No change tried so far removes these stops, so the next step is to
+find what fails to converge at those two instants, with the integration and the circuit as
+committed, before any deck is changed again.
 
 Output read on the SAR gate's own edge
 --------------------------------------

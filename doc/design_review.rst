@@ -5,8 +5,10 @@ The plan was reviewed before design work by reading and arithmetic, with no simu
 reading of the plan and the specification followed (cases R1 to R3). The first whole circuit was
 then read as netlists and run in block and whole-filter decks (cases R4 to R11), and the repaired
 circuit was read and run again under both of ngspice's solvers (cases R12 to R16 and R19 to R22),
-and the whole filter was run on the extracted integ1 core (cases R17, R18, R23 and R24). Each finding below
-was held against the plan or the circuit, fixed there, and given a run that covers it. Runs named
+and the whole filter was run on the extracted integ1 core (cases R17, R18, R23 and R24). Each finding
+from DR1 to R25 was held against the plan or the circuit, fixed there, and given a run that covers
+it; R26 was found in the documents and fixed there, with no run of its own, and R27 in the
+trim waveforms of a CI run. Runs named
 "pending" belong to parts that are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
@@ -63,8 +65,9 @@ was held against the plan or the circuit, fixed there, and given a run that cove
    * - DR7
      - Decisions at periods 27 to 31 land before the integrator-path offset has settled.
      - medium
-     - Decisions in periods 30 to 34. The pre-trim offset is read in period 29.
-     - Trim bench prints vout at every decision period and the offset over periods 38 to 47.
+     - Decisions in periods 30 to 34, later moved to 16 to 20 by R27. The pre-trim offset is
+       read in the period before the first decision.
+     - Trim bench prints vout at every decision period and the offset over periods 22 to 25.
    * - DR8
      - The floating-plate leakage allowance of 50 fC a phase was 25 times too loose.
      - medium
@@ -105,7 +108,7 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - A mean over both feedback capacitors hides an offset that one of them alone carries,
        and an ADC converting every 12th period always reads the same one.
      - medium
-     - The trimmed offset is the Cfa or Cfb mean over periods 38 to 47, whichever is larger in
+     - The trimmed offset is the Cfa or Cfb mean over periods 22 to 25, whichever is larger in
        magnitude.
      - Trim bench (``offset_trimmed_mv``, ``offset_cfa_mv``, ``offset_cfb_mv``).
    * - R3
@@ -130,7 +133,7 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - Integrator benches with balanced full-scale inputs of both signs at every corner: rows
        ``integ1_drift`` (0.25% of the input charge a period), ``integ1_drift_full`` (1.15%) and
        ``integ2_drift`` (1%). Planted fault ``dp_switch_order`` (Dp's summing side back on p1)
-       fails ``integ1_drift``. The phase-generator bench holds the park's delay after the early
+       fails the core's drift row in ``signoff/integ1.toml``. The phase-generator bench holds the park's delay after the early
        phases (``park_after_early``). Step bench ``dc_gain`` at every corner.
    * - R5
      - Under trapezoidal integration at reltol 1e-3 the latch decided against its input, so no
@@ -150,8 +153,8 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - medium
      - The preamplifier auto-zeroes in ph1 with its plate on vcm, reads vout in ph2 only while
        ``cal`` is high, and the latch is strobed when ph2e falls. The decision is registered on
-       clk rising and the next trial set on clk falling, one decision a period in periods 30 to
-       34, ``cal_done`` on clk falling of period 35.
+       clk rising and the next trial set on clk falling, one decision a period in periods 16 to
+       20 (30 to 34 before R27), ``cal_done`` on clk falling of the next period.
      - Comparator bench with the kicked input. RTL testbench (every code, both signs). Trim bench
        prints vout - vcm at each strobe with its trial code and decision.
    * - R7
@@ -241,7 +244,7 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - Runs stopped with "timestep too small" while the latch regenerated, at about 35 strobes a
        run where five decisions are needed.
      - high
-     - The logic's ``decide`` output enables the strobe in periods 30 to 34 only. With 4 fF on
+     - The logic's ``decide`` output enables the strobe in the five decision periods only. With 4 fF on
        o1 and o2 runs still stopped in regeneration, and with 6 fF they ran through.
      - Project rows ``trim_strobes`` and ``trim_strobes_mismatch`` (five strobes a run) at every
        corner and on all 60 mismatch samples. A stopped run fails its rows. All 60 ran through
@@ -264,7 +267,8 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - Rows ``integ1_drift`` and ``integ1_drift_full`` in ``signoff/scalp.toml`` on the
        extracted core at tt, slow and fast and both signs, with the split into
        ``drift_alpha_mv`` and ``drift_beta_mv`` printed. ``signoff run signoff/integ1.toml``.
-       Planted fault ``dp_switch_order`` (schematic and layout together).
+       Planted fault ``dp_switch_order`` (schematic and layout together), run in
+       ``signoff/integ1.toml``.
    * - R18
      - At ss, 1.08 V and 105 C the OTA's lowest gain over vcm +/- 0.3 V is 33.7 dB against the
        50 dB row, and the step there had stopped on the comparator strobe, so what the gain costs
@@ -298,11 +302,14 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - ``tests/test_cpu.py``. Cost and composition tables in the design notes.
    * - R20
      - At the measured rates a CI run of about 5,000 whole-filter periods needs 85 to 91 minutes
-       on 8 cores, over the 60 aimed at.
+       on 8 cores, over the 60 aimed at, and 131 minutes on a machine whose CPU second is 1.5
+       times as long, over the two-hour limit of a CI run.
      - high
-     - Trim runs of 50 periods read from period 38, Sparse with abstol 1e-10 and vntol 1e-5,
-       and five strobes a run. Sharing the clk edges' clusters with the phase edges was measured
-       and saved nothing, so it was not kept.
+     - Trim runs of 27.5 periods read over periods 22 to 25 (after R27), stopband runs of 93
+       periods, model transistor steps of 81.6 periods, the core's switch-order fault on the core's own bench,
+       Sparse with abstol 1e-10 and vntol 1e-5, and five strobes a run. Sharing the clk edges'
+       clusters with the phase edges was measured and saved nothing, so it was not kept; a
+       longest time step of 0.2 to 1 us cut the iterations by 4 to 7% and not the CPU time.
      - Composition table of the clean-clone CI run in the design notes. The time that remains
        over 60 minutes stands in ``signoff/pending``.
    * - R21
@@ -334,3 +341,17 @@ was held against the plan or the circuit, fixed there, and given a run that cove
      - The step rows at tt, 1.08 V, slow and fast in CI, ``make falling``, and the comparator
        bench at the sign-off and crossing corners (design notes, step at slow stops on the
        extracted core).
+   * - R26
+     - The documents implied a trim holding across temperature and supply, a load-sampled
+       residual within half a step, and vout valid through ph1.
+     - medium
+     - Statements narrowed; rst_n is pulsed again after temperature or supply moves.
+     - Documents only.
+   * - R27
+     - DR7 waited for a 10 mV integrator-path offset to settle, but the 63 trim runs of a CI
+       run fit that part at -0.42 to +0.25 mV, and the wait set half of CI's work.
+     - medium
+     - Decisions in periods 16 to 20, cal_done in period 21. The part is budgeted at 0.9 mV, of
+       which 34% (0.3 mV, as DR7 allows) is unsettled at the first decision.
+     - Trim bench at every corner and on all 60 mismatch samples. The fit is in the design
+       notes (earlier decisions).

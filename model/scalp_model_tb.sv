@@ -13,8 +13,8 @@ module scalp_model_tb;
 
     string  mode = "step";
     string  out = "model.dat";
-    real    step_at = 43.75, step_v = -0.3;
-    real    tone_v = 0.2, tone_hz = 1000.0, tone_from = 43.75;
+    real    step_at = 30.75, step_v = -0.3;
+    real    tone_v = 0.2, tone_hz = 1000.0, tone_from = 29.75;
     int     periods = 145;
     real    supply = 1.2;
     real    omega;

@@ -15,12 +15,12 @@ module scalp_ctrl (
     output logic       decide
 );
 
-    localparam int FIRST_DECISION = 30;
-    localparam int LAST_DECISION  = 34;
-    localparam int DONE_PERIOD    = 35;
+    localparam int FIRST_DECISION = 16;
+    localparam int LAST_DECISION  = 20;
+    localparam int DONE_PERIOD    = 21;
 
     logic       sync;
-    logic [5:0] period;
+    logic [4:0] period;
     logic [4:0] code;
     logic       decision;
 
@@ -39,7 +39,7 @@ module scalp_ctrl (
         if (!rst_n)
             period <= '0;
         else if (sync && period != DONE_PERIOD)
-            period <= period + 6'd1;
+            period <= period + 5'd1;
 
     // rising-edge outputs
     always_ff @(posedge clk or negedge rst_n)

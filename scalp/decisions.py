@@ -85,7 +85,7 @@ def wrong(inputs, decided, threshold):
 
 # the search's decision periods, counted from run rising, and the input below which a decision
 # may go either way (a quarter of the 2 mV step)
-SEARCH_PERIODS = range(30, 35)
+SEARCH_PERIODS = range(16, 21)
 CLEAR_INPUT = 0.5e-3
 
 

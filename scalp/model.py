@@ -20,12 +20,14 @@ LAUNCHERS = {"icarus": ["vvp", "-n"], "verilator": []}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 RATE = 120e3
-FIT_PERIODS = 100
+# 50 periods hold the rise, the overshoot and the first of the tail; on the transistor steps of a
+# CI run they fit within 0.07% of the f3db from 70 periods, and the model's error within 0.08%
+FIT_PERIODS = 50
 BEFORE = 5
 STEP_PERIODS = 145
 TONE_HZ = 1e3
 TONE_V = 0.2
-TONE_FROM = 43.75
+TONE_FROM = 29.75
 TONE_SETTLE = 600
 TONE_CYCLES = 12
 HARMONICS = range(2, 6)
@@ -40,6 +42,11 @@ class ModelError(RuntimeError):
 
 
 # model runs
+
+def step_volts(vdd):
+    """The transistor step deck's own step: 0.25 V at 1.08 V, 0.3 V from 1.2 V, falling."""
+    return -(0.25 if vdd < 1.19 else 0.3)
+
 
 def plusargs(params, vdd):
     args = [f"+vdd={vdd:.10g}"]
@@ -227,7 +234,7 @@ def main(argv=None):
         params = model_params.measure(header, netlist, ROOT, folder, vdd)
         (folder / "model_params.json").write_text(json.dumps(params, indent=1, sort_keys=True))
 
-        step_args = ["+mode=step", f"+periods={STEP_PERIODS}"]
+        step_args = ["+mode=step", f"+periods={STEP_PERIODS}", f"+step_v={step_volts(vdd):.10g}"]
         runs = {name: run_model(name, params, vdd, folder, "step", step_args) for name in IMAGES}
         icarus, verilator = runs["icarus"], runs["verilator"]
         if icarus["vout"].size != verilator["vout"].size:

@@ -8,7 +8,9 @@ import numpy as np
 from . import decisions, fit, sampling, waves
 
 RATE = 120e3
-FIT_PERIODS = 300
+# 150 periods after the step, 1.25 ms: the poles' envelope exp(-zeta wn t) of the 2 kHz Butterworth
+# has fallen to 1.5e-5 by its end
+FIT_PERIODS = 150
 BEFORE = 5
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2", "ph2e", "run", "selp", "seln", "sar", "vout", "cmp", "stb",
            "vin", "vcm", "s3", "ap0", "ap1", "an0", "an1")

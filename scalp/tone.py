@@ -9,7 +9,10 @@ from . import decisions, sampling, waves
 
 RATE = 120e3
 TONE = 20e3
-SETTLE_PERIODS = 100
+# the input mux passes the tone from period 22, so 45 periods of settling before the window;
+# 100 periods and eight tone cycles read within 0.03 dB of this on the same waveforms
+SETTLE_PERIODS = 66
+TONE_CYCLES = 4
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2e", "run", "sar", "vout", "cmp", "stb", "vin", "vcm", "s3")
 
 
@@ -46,8 +49,8 @@ def figures(data, vdd):
     edges = sampling.periods(data, vdd)
     early = sampling.edges(data, "ph1e", "fall", vdd, after=sampling.run_start(data, vdd))
     count = min(edges.size, early.size)
-    if count < SETTLE_PERIODS + 8 * cycle:
-        raise ToneError(f"{count} periods, {SETTLE_PERIODS + 8 * cycle} needed")
+    if count < SETTLE_PERIODS + TONE_CYCLES * cycle:
+        raise ToneError(f"{count} periods, {SETTLE_PERIODS + TONE_CYCLES * cycle} needed")
     edges, early = edges[SETTLE_PERIODS:count], early[SETTLE_PERIODS:count]
     drive = sampling.sample(data, "vin", early) - sampling.sample(data, "vcm", early)
     output = sampling.held_output(data, edges)

@@ -7,11 +7,11 @@ import numpy as np
 
 from . import decisions, sampling, waves
 
-PRETRIM_PERIOD = 29
+PRETRIM_PERIOD = 15
 DECISION_PERIODS = decisions.SEARCH_PERIODS
-# from period 38 the step response of h(z) is within 4.3% of final, under 0.02 mV of the
-# integrator-path part of the offset
-TRIMMED_PERIODS = range(38, 48)
+# the first four periods that hold the final code and the half step, two on each feedback
+# capacitor; the integrator-path part still to settle there is under 0.1 mV
+TRIMMED_PERIODS = range(22, 26)
 TRIM_BITS = ("trim0", "trim1", "trim2", "trim3", "trim4")
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph2e", "run", "rstn", "caldone", "cfsel", "sar", "vout", "cmp", "stb",
            "vcm", "idd") + TRIM_BITS

@@ -5,11 +5,11 @@ import synthetic
 from scalp import decisions
 
 VDD = 1.2
-PERIODS = 36
-SEARCH = {30: (0.004, 1), 31: (-0.002, 0), 32: (0.0003, 0), 33: (-0.0007, 0), 34: (0.0012, 1)}
+PERIODS = 22
+SEARCH = {16: (0.004, 1), 17: (-0.002, 0), 18: (0.0003, 0), 19: (-0.0007, 0), 20: (0.0012, 1)}
 
 
-def run(search=SEARCH, strobe_periods=range(30, 35), **options):
+def run(search=SEARCH, strobe_periods=range(16, 21), **options):
     inputs, decided = synthetic.decision_inputs(PERIODS, search)
     return synthetic.decision_run(inputs, decided, strobe_periods, VDD, **options)
 
@@ -24,15 +24,15 @@ def test_search_reads_each_decision_period():
 
 def test_quarter_step_is_the_threshold():
     search = dict(SEARCH)
-    search[33] = (-0.0004, 0)
+    search[19] = (-0.0004, 0)
     assert decisions.search_wrong(run(search), VDD) == 0
-    search[32] = (0.0006, 0)
+    search[18] = (0.0006, 0)
     assert decisions.search_wrong(run(search), VDD) == 1
 
 
 def test_input_is_read_before_the_edge():
     # a -0.3 mV step on vcm at the edge would turn -0.6 mV into -0.3 mV and hide the wrong decision
-    search = {30: (0.004, 1), 31: (-0.0006, 1), 32: (0.002, 1), 33: (-0.002, 0), 34: (0.002, 1)}
+    search = {16: (0.004, 1), 17: (-0.0006, 1), 18: (0.002, 1), 19: (-0.002, 0), 20: (0.002, 1)}
     data = run(search, vcm_edge_step=-0.3e-3)
     _, inputs, _ = decisions.search(data, VDD)
     assert inputs[1] == pytest.approx(-0.0006, abs=1e-9)
@@ -47,27 +47,27 @@ def test_ringing_on_vcm_is_averaged():
 
 def test_extra_strobe_fails():
     with pytest.raises(decisions.DecisionError, match="6 strobes after run rises, 5 expected"):
-        decisions.search(run(strobe_periods=range(30, 36)), VDD)
+        decisions.search(run(strobe_periods=range(16, 22)), VDD)
 
 
 def test_missing_strobe_fails():
     with pytest.raises(decisions.DecisionError, match="4 strobes after run rises, 5 expected"):
-        decisions.search(run(strobe_periods=range(30, 34)), VDD)
+        decisions.search(run(strobe_periods=range(16, 20)), VDD)
 
 
 def test_strobes_a_period_early_fail():
-    with pytest.raises(decisions.DecisionError, match="outside active period 30"):
-        decisions.search(run(strobe_periods=range(29, 34)), VDD)
+    with pytest.raises(decisions.DecisionError, match="outside active period 16"):
+        decisions.search(run(strobe_periods=range(15, 20)), VDD)
 
 
 def test_strobes_a_period_late_fail():
     with pytest.raises(decisions.DecisionError, match="outside active period"):
-        decisions.search(run(strobe_periods=range(31, 36)), VDD)
+        decisions.search(run(strobe_periods=range(17, 22)), VDD)
 
 
 def test_strobe_on_a_clk_edge_is_off_edge():
     data = run()
-    data["stb"] = np.maximum(data["stb"], synthetic.strobe(data["time"], [38 * synthetic.PERIOD + 20e-9], VDD))
+    data["stb"] = np.maximum(data["stb"], synthetic.strobe(data["time"], [24 * synthetic.PERIOD + 20e-9], VDD))
     assert decisions.strobe_rises(data, VDD).size == 6
     assert decisions.off_edge(data, VDD) == 1
     assert decisions.search(data, VDD)[0].size == 5

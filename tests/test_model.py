@@ -41,7 +41,7 @@ def test_rising_step_keeps_the_inverting_sign():
 
 def test_too_few_periods_after_the_step_fail():
     with pytest.raises(fit.FitError, match="periods after the step"):
-        model.step_figures(*ideal_step(periods=120))
+        model.step_figures(*ideal_step(periods=90))
 
 
 def test_step_too_early_fails():
@@ -118,6 +118,12 @@ def test_plusargs_skip_notes_and_pass_the_curve_last():
 def test_plusargs_refuse_a_value_that_is_no_number(value):
     with pytest.raises(model.ModelError, match="not a number"):
         model.plusargs({"g": value}, 1.2)
+
+
+def test_model_step_follows_the_transistor_deck_at_each_supply():
+    assert model.step_volts(1.08) == -0.25
+    assert model.step_volts(1.2) == -0.3
+    assert model.step_volts(1.32) == -0.3
 
 
 # transistor deck

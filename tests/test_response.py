@@ -21,7 +21,7 @@ def sampled(periods, window, amplitude=1.0, phase=0.0, extra=0):
     return amplitude * np.cos(2 * np.pi * periods / window * np.arange(window + extra) + phase)
 
 
-def fake_runner(gain=1.0, frequency_scale=1.0, cal_from=35, short=0, drive_scale=1.0):
+def fake_runner(gain=1.0, frequency_scale=1.0, cal_from=21, short=0, drive_scale=1.0):
     """Stands in for the model: the testbench's sampled tone through the ideal filter, times gain."""
     calls = []
 

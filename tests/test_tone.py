@@ -54,7 +54,7 @@ def test_bench_figures():
     vin = sine(0.2, count)
     vout = np.r_[0.0, -0.01 * vin[:-1]]
     values = synthetic.transient({"vout": vout, "vin": vin, "s3": np.full(count, 0.3)})
-    right = {30: (0.003, 1), 31: (-0.003, 0), 32: (0.002, 1), 33: (0.0002, 0), 34: (-0.002, 0)}
+    right = {16: (0.003, 1), 17: (-0.003, 0), 18: (0.002, 1), 19: (0.0002, 0), 20: (-0.002, 0)}
     synthetic.strobed(values, *synthetic.decision_inputs(count, right), keep_vout=True)
     figures = tone.figures(values, 1.08)
     assert figures["atten_20k_db"] == pytest.approx(40.0, abs=1e-6)
@@ -63,6 +63,6 @@ def test_bench_figures():
 
 
 def test_bench_too_short_fails():
-    values = synthetic.transient({"vout": np.zeros(140), "vin": sine(0.2, 140), "s3": np.zeros(140)})
-    with pytest.raises(tone.ToneError, match="needed"):
+    values = synthetic.transient({"vout": np.zeros(80), "vin": sine(0.2, 80), "s3": np.zeros(80)})
+    with pytest.raises(tone.ToneError, match="90 needed"):
         tone.figures(values, 1.08)

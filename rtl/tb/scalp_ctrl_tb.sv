@@ -6,12 +6,12 @@ module scalp_ctrl_tb;
     localparam real    SUPPLY    = 1.08;
 
     // periods counted from the first clk edge with run high
-    localparam int FIRST_DECISION = 30;
-    localparam int LAST_DECISION  = 34;
-    localparam int DONE_PERIOD    = 35;
+    localparam int FIRST_DECISION = 16;
+    localparam int LAST_DECISION  = 20;
+    localparam int DONE_PERIOD    = 21;
 
     // periods counted from the rising edge of rst_n
-    localparam int DONE_LATEST  = 37;
+    localparam int DONE_LATEST  = 23;
     localparam int DONE_LIMIT   = 40;
     localparam int HELD_PERIODS = 5;
 
@@ -139,7 +139,7 @@ module scalp_ctrl_tb;
             failures++;
         end
 
-    // cal_done and cal together in period 35
+    // cal_done and cal together in the done period
     always @(posedge cal_done)
         if (started && (active != DONE_PERIOD || since_reset > DONE_LATEST)) begin
             $display("fail: cal_done rose in active period %0d, period %0d after rst_n", active, since_reset);
@@ -262,13 +262,13 @@ module scalp_ctrl_tb;
         half_mv = dut.dac_h * vcm / dut.cf_a * 1e3;
 
         // reset asserted again during a search, before and between decisions
-        interrupt(9.0, 12, 1000.0);
+        interrupt(9.0, 8, 1000.0);
         search(-7.3, bin(-7.3), 1'b1, passed);
-        interrupt(9.0, 30, 4150.0);
+        interrupt(9.0, 16, 4150.0);
         search(5.1, bin(5.1), 1'b1, passed);
-        interrupt(-21.7, 32, 5000.0);
+        interrupt(-21.7, 18, 5000.0);
         search(27.9, bin(27.9), 1'b1, passed);
-        interrupt(27.9, 34, 10.0);
+        interrupt(27.9, 20, 10.0);
         search(-0.9, bin(-0.9), 1'b1, passed);
 
         // every code, trimmed outputs of both signs

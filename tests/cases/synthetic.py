@@ -69,7 +69,7 @@ def strobe(time, falls, vdd, period=PERIOD):
     return np.where(high, vdd, 0.0)
 
 
-def strobed(data, inputs, decided, vdd=1.08, keep_vout=False, strobe_periods=range(30, 35)):
+def strobed(data, inputs, decided, vdd=1.08, keep_vout=False, strobe_periods=range(16, 21)):
     """Add ph2e, vout during ph2 and a latched cmp to a synthetic run, one value per active period.
 
     With keep_vout, vout is written only where inputs are given, so a run's other values stand.

@@ -10,8 +10,10 @@ half in ph1 and once as its negative half in ph2 through the same single-ended O
 its own capacitors, and the output stage subtracts the halves, so the OTA offsets cancel. At
 start-up the input is tied to vcm and a five-step successive-approximation search sets a
 cap_cmim trim DAC on the output stage's summing node, in 2 mV steps with a half step added after
-the last decision. The comparator reads vout in ph2, away from the SAR load's kick, and is
-strobed when ph2e falls in the five decision periods only.
+the last decision. The code is then held, so the trimmed offset is met at the temperature and
+supply of that calibration, and rst_n is pulsed again after either has changed. The comparator
+reads vout in ph2, away from the SAR load's kick, and is strobed when ph2e falls in the five
+decision periods only.
 
 ```
             vcm   ibias                                     2 pF SAR load
@@ -28,8 +30,8 @@ strobed when ph2e falls in the five decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The table's figures are from the clean-clone CI run of commit 490132f
-(`.ci/run`, 8 cores, 87 minutes, both configurations SIGNOFF PASS; Sparse solver, trapezoidal
+estimated wire and plate loads. The table's figures are from the clean-clone CI run of commit 8257c6c
+(`.ci/run`, 8 cores, 115 minutes, both configurations SIGNOFF PASS; Sparse solver, trapezoidal
 integration at truncation tolerance 3, damped by xmu 0.49 in every deck but the trim deck). The
 model rows come from the real-number model with parameters from block simulations at the same
 corner, and the logic row from its testbench around the model. One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
@@ -43,12 +45,12 @@ tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 1
 | attenuation at 20 kHz | 36 dB min | 39.1 | 39.1 | 39.1 | stopband |
 | -3 dB frequency, model (project row) | 1.8 to 2.2 kHz | 2.002 | 2.001 | 2.001 | model_blocks (model) |
 | DC gain, model (project row) | +/-0.5 dB | -0.04 | -0.05 | -0.06 | model_blocks (model) |
-| model -3 dB frequency against the transistors | +/-3% | -0.60 | -0.58 | -0.48 | model |
+| model -3 dB frequency against the transistors | +/-3% | -0.60 | -0.59 | -0.47 | model |
 | THD, 200 mV peak at 1 kHz (stretch) | -50 dBc max | -81.6 | -83.4 | -76.8 | model (model) |
-| offset after trim, nominal devices | +/-3 mV | +0.96 | +0.77 | -1.51 | trim |
+| offset after trim, nominal devices | +/-3 mV | +0.95 | +0.76 | -1.52 | trim |
 | SAR-load pedestal, nominal devices | printed | +0.04 | +0.30 | -0.02 | trim |
 | offset after trim, 30 samples at -40 C | +/-3 mV | | -1.31 to +0.81 | | trim |
-| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.47 to +0.96 | | trim |
+| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.48 to +0.95 | | trim |
 | offset before trim, 60 samples | printed | | -4.51 to +6.68 | | trim |
 | offset before trim, nominal | printed | +4.16 | -0.35 | +9.63 | trim |
 | calibration cycles | 40 max | 36 | 36 | 36 | trim |
@@ -62,8 +64,15 @@ tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 1
 | logic failures, unknown outputs, codes, around the model | 0, 0, 32 | 0, 0, 32 | | | logic |
 | flow violations, worst hold slack | 0, 0 ns | 0, 0.113 ns (fast) | | | flow |
 
-All 60 mismatch trim runs go through, each with five comparator strobes and no decision against
-an input beyond 0.5 mV. The trimmed offset is vout as the SAR load samples it, against vcm read
+That run had the decisions in periods 30 to 34 and cal_done 36 clk cycles after rst_n. With the
+decisions in periods 16 to 20 no whole CI run has gone through yet, because the step run stops
+(design notes, earlier decisions). `signoff sim signoff/scalp.toml trim --corner C --samples 0`
+on the new logic read 22 cycles and trimmed offsets of +0.85, +0.63 and -1.60 mV at tt, slow and
+fast, and `stopband --corner tt` read 39.11 dB.
+
+In the run of 8257c6c all 60 mismatch trim runs go through, each with five comparator strobes and no decision against
+an input beyond 0.5 mV. Each trim run calibrates at the temperature and supply at which it reads
+the offset. The trimmed offset is vout as the SAR load samples it, against vcm read
 5 ns before the ph1 fall, because the filter's switches kick vcm by about 2 mV through its
 1 kOhm source as ph1 falls. The load's own pedestal is printed beside it (`sar_pedestal_mv`).
 The project's own rows (summing nodes, integrator drift, the charge balance of the s1 and s3
@@ -82,8 +91,8 @@ misses or is not built stands in `signoff/pending`.
 | clk | digital in | 120 kHz, rises in the gap before ph1 and falls in the gap before ph2 |
 | ph1, ph2 | digital in | non-overlapping phases, positive and negative half |
 | ph1e, ph2e | digital in | early phases for bottom-plate sampling, falling 40 ns ahead of ph1, ph2 |
-| rst_n | digital in | active low, restarts calibration |
-| vout | analog out | filtered output, valid through ph1 |
+| rst_n | digital in | active low, restarts calibration; the code found is held and meets the trimmed offset at that temperature and supply only, so pulse rst_n again after either has changed |
+| vout | analog out | filtered output; settles in ph1 after the SAR load connects, valid at the end of ph1, where the load samples it |
 | cal_done | digital out | high once the trim is set |
 | trim0 to trim4 | digital out | trim code, two's complement, trim4 the sign |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -116,7 +125,7 @@ failed is listed in `signoff/pending`.
 | Command | Does | Expected time |
 |---|---|---|
 | `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | 30 to 40 minutes (345 periods at 5.3 to 6.5 CPU s) |
-| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 83 to 89 minutes on 8 cores (about 610 CPU minutes), about five hours on 2 |
+| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 115 minutes on 8 cores and 861 CPU minutes in the clean-clone CI run of 8257c6c, on a machine where a whole-filter period cost about 1.6 times the CPU time of the 87-minute runs before it; about seven hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |

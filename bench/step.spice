@@ -11,7 +11,7 @@ scalp step response
 
 * gear integration, truncation tolerance 3 and the configuration's reltol. Under the damped
 * trapezoidal rule (xmu 0.49) every edge left the kit gates' outputs ringing from step to step
-* (the trim dac's half-step drivers by up to 0.77 v after ph2 rises, decaying 4% a step), and runs
+* (the trim dac's half-step drivers by +/-50 mv after ph2 rises, decaying 4% a step), and runs
 * of this deck stopped on a newton solve that no step size could bring to converge; gear damps the
 * ringing at once. The run counts its own calibration decisions, so a misread fails a row.
 .option method=gear trtol=3
@@ -31,8 +31,8 @@ xdut vin vcm ibias clk ph1 ph2 ph1e ph2e rstn vout caldone trim0 trim1 trim2 tri
 +  v(xdut.xi2.an0l) v(xdut.xi2.an0r) v(xdut.xi2.an1l) v(xdut.xi2.an1r)
 
 .control
-* 181.6 periods: 150 after the step for the fit, 11 time constants of the poles' envelope
-tran 100n 1513.33u
+* 131.6 periods: 100 after the step for the fit, 7.4 time constants of the poles' envelope
+tran 100n 1096.67u
 let run = v(xdut.run)
 let selp = v(xdut.selp)
 let seln = v(xdut.seln)

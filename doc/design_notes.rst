@@ -1190,14 +1190,15 @@ In the clean-clone CI run of the first version of this change, with the step 14 
 (at 29.75 periods), the step at fast stopped with "timestep too small" on ph1 at 387.47 us, at
 the clk fall of period 46, with a step of 1.25e-19 s. A copy of that deck cut to 400 us stopped
 at the same instant, the same copy with ``itl4=50`` stopped there after exactly the same iteration
-count, so no Newton solve had reached its iteration limit, and the same copy with the step one
-period later (30.75 periods) ran through. The step and the model's transistor step now come at
+count, and the same copy with the step one period later (30.75 periods) ran through. (The
+unchanged count was first read as a sign that no Newton solve had reached its iteration limit;
+that reading was wrong, see below.) The step and the model's transistor step now come at
 30.75 periods. This is the kind of stop described under the step at slow: it depends on the
 numerical path, and a changed path can meet another one.
 
 It did meet another one. In the clean-clone CI run of commit 9e4790e, with the step at 30.75
 periods, the step at tt stopped with "timestep too small" (cause unrecorded, step 1.25e-19 s) at
-704.43 us, in period 84, 258 ns after ph2 rises. Its last written points show ph1 alternating
+704.43 us, in period 84, 212 ns after ph2 rises. Its last written points show ph1 alternating
 between +0.27 and -0.10 uV and the SAR node between +6.5 and -5.9 uV from point to point, the
 ringing of the trapezoidal rule on stiff nodes. The CI run was stopped there, and the same
 commit's rows at tt cannot be met while the run stops, so that commit is not a candidate for
@@ -1209,9 +1210,65 @@ move the fast stop by one iteration. A hysteresis of 0.4 to 0.6 vdd on the logic
 (an ideal threshold at vdd/2 as committed) did not move it either, while the tt copy with that
 hysteresis ran past 712 us. A tt copy under gear integration ran past 712 us as well, with 235,554
 transient iterations against 162,634 for the trapezoidal copy with the hysteresis, 45% more, and
-gear misread the comparator at fast (comparator table above). No change tried so far removes these stops, so the next step is to
-find what fails to converge at those two instants, with the integration and the circuit as
-committed, before any deck is changed again.
+gear misread the comparator at fast (comparator table above).
+
+What failed to converge, and gear integration for the step decks
+----------------------------------------------------------------
+
+Both stops were run again on the circuit and decks as committed, in copies cut short of the full
+run with every node saved over the last microseconds (``.save all`` from 386.5 us at fast with
+the step at 29.75 periods, from 703.5 us at tt with it at 30.75, with the maximum step held at
+100 ns): they stopped at 387.472 and 704.428 us, the fast copy after the CI run's 189,810
+transient iterations. ngspice reported 1,111 and 1,313 iterations for the last time point, about
+a dozen attempts of about 100 each. ngspice 45 raises the iteration limit of a transient solve
+to 100 whatever ``itl4`` asks, which is why ``itl4=50`` moved nothing, and the counts fit every
+attempt, from the first at about the previous step down to 1e-18 s, running into that limit. The "cause unrecorded" at
+tt is the message that ngspice gives when the last failing iteration was flagged by a device
+that names no instance; the fast copy's last iteration left ph1 moving by more than its tolerance.
+
+The saved nodes show what the rule did before the stops. At tt the trim DAC's half-step drivers
+(hp, hpb and the gates they drive) and the park node switch as ph2 rises at 704.217 us. From
+there they alternate from point to point: hp reads 1.020, 1.275, 1.166 and 1.218 V over the four
+points after its edge (75 mV above vdd, then +/-50 mV about it), and still alternates by
++/-3.1 mV 210 ns later, when the step has grown to
+28 ns. The alternation shrinks by 4% a point, which is the damping of xmu 0.49 (xmu / (1 - xmu)
+= 0.96). It is the trapezoidal rule's undamped mode on a node whose time constant is far below
+the step, and the truncation control let it pass on these small nodes (an estimate: a few fF
+swinging by tens of mV is far below ngspice's 1e-14 C charge tolerance). At fast the stop came
+2.6 ns after clk falls, while the logic's seln and cfsel outputs ramped into their kit buffers
+and the SAR reset discharged the load, with internal nodes of the phase generator's gates
+alternating in sign from point to point (second differences up to 7.6 mV). The stops of this design came in the step decks, after the
+full-scale step; the 56 trim runs and 3 tone runs that finished in the CI run of 3bf9846, whose
+outputs stay near vcm, went through.
+
+A copy with ``chgtol=1e-16``, so that the truncation control would see those nodes, had not
+reached the fast stop after 17 minutes of CPU time, 1.7 times the plain copy's time to it, and
+was stopped there; its cost ruled it out before its outcome was known.
+
+Gear integration (second order) damps that mode within a step. The step and model step decks now
+run under ``method=gear trtol=3``:
+
+- the fast copy with the step at 29.75 periods ran through 392 us, with 125,251 Newton
+  iterations against 95,540 for the trapezoidal copy to its stop at 387.47 us (30% more);
+- 27.6-period copies of the step deck at tt, slow and fast, each also at 1.08 V, made no
+  calibration decision against an input beyond 0.5 mV (six runs, ``signoff sim
+  signoff/scalp.toml step --corner tt,slow,fast`` in a scratch copy); at tt that copy took 73,369
+  iterations against 52,208 under the trapezoidal rule (41% more, start-up included).
+
+The comparator bench's misreads under gear at fast (table above) came from its own set of
++/-1 to +/-60 mV inputs with and without the SAR kick; the step run counts its own decisions
+(row ``step_wrong_decisions``), so a misread there fails a row. The trim, tone, outstage and
+comparator decks keep their trapezoidal rule.
+
+To keep the step run's cost, its fit first took the 150 periods after the step in place of 300,
+in a 181.6-period deck: by then the envelope exp(-zeta wn t) of the 2 kHz Butterworth poles has
+fallen to 1.5e-5. In the clean-clone CI run of that deck (below) all four step runs went through,
+and the same figures computed on their first 131.6 periods, with 100-period fits, read the same
+-3 dB frequency within 0.0001 kHz and DC gain within 0.0003 dB at tt, tt at 1.08 V, slow and
+fast, with the same s3 minimum, A-copy droop and decisions. In both decks ngspice takes its
+first and longest steps from the 100 ns of ``tran`` rather than from the run's end, so a
+131.6-period deck simulates those periods as the longer one did, and the step deck now runs
+131.6 periods with a 100-period fit (the envelope at 6e-4 by its end).
 
 Output read on the SAR gate's own edge
 --------------------------------------

@@ -334,10 +334,10 @@ trim waveforms of a CI run. Runs named
        by microvolts at every step; the comparator bench stops the same way at ss and bcs
        passives.
      - high
-     - The step, stopband, outstage and comparator decks damp the rule with xmu 0.49, which
-       costs no iterations in the step deck. xmu 0.499 was too weak and moved the stop to tt.
-       The trim deck keeps the plain rule, under which its 60 mismatch runs go through, because
-       one of them stopped on a strobe under xmu 0.49.
+     - The stopband, outstage and comparator decks damp the rule with xmu 0.49; xmu 0.499 was
+       too weak. The step and trim decks, where xmu 0.49 left gate outputs ringing by +/-50 mV
+       after edges and runs stopped on Newton solves that no step size brought to converge (the
+       trim deck under the plain rule too), run gear integration; the step fits 100 periods.
      - The step rows at tt, 1.08 V, slow and fast in CI, ``make falling``, and the comparator
        bench at the sign-off and crossing corners (design notes, step at slow stops on the
        extracted core).

@@ -8,9 +8,10 @@ import numpy as np
 from . import decisions, fit, sampling, waves
 
 RATE = 120e3
-# 150 periods after the step, 1.25 ms: the poles' envelope exp(-zeta wn t) of the 2 kHz Butterworth
-# has fallen to 1.5e-5 by its end
-FIT_PERIODS = 150
+# 100 periods after the step, 833 us: the poles' envelope exp(-zeta wn t) of the 2 kHz Butterworth
+# has fallen to 6e-4 by its end, and on the four step runs of a CI run a 150-period fit read the
+# same -3 dB frequency within 0.0001 kHz and DC gain within 0.0003 dB
+FIT_PERIODS = 100
 BEFORE = 5
 COLUMNS = ("time", "vdd", "clk", "ph1", "ph1e", "ph2", "ph2e", "run", "selp", "seln", "sar", "vout", "cmp", "stb",
            "vin", "vcm", "s3", "ap0", "ap1", "an0", "an1")

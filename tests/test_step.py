@@ -12,7 +12,7 @@ IDEAL_A = [1.0, -50 / 27, 25 / 29]
 SEARCH = {16: (0.004, 1), 17: (-0.002, 0), 18: (0.0015, 1), 19: (-0.0004, 1), 20: (0.0003, 0)}
 
 
-def bench(gain=1.0, step_at=40, periods=195, size=-0.25, held=None, search=SEARCH):
+def bench(gain=1.0, step_at=40, periods=145, size=-0.25, held=None, search=SEARCH):
     drive = np.where(np.arange(periods) >= step_at, size, 0.0)
     output = gain * lfilter(IDEAL_B, IDEAL_A, drive)
     values = {"vout": output, "vin": drive, "s3": np.full(periods, 0.25),
@@ -55,8 +55,8 @@ def test_rising_step_keeps_the_corner():
 
 
 def test_short_record_fails():
-    with pytest.raises(fit.FitError, match="150 needed"):
-        step.figures(bench(periods=189), 1.08)
+    with pytest.raises(fit.FitError, match="100 needed"):
+        step.figures(bench(periods=139), 1.08)
 
 
 def test_step_too_early_fails():

@@ -124,7 +124,7 @@ failed is listed in `signoff/pending`.
 
 | Command | Does | Expected time |
 |---|---|---|
-| `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | 30 to 40 minutes (345 periods at 5.3 to 6.5 CPU s) |
+| `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | about 40 minutes at full load (131.6 periods under gear at 18 to 20 CPU s a period in a CI run) |
 | `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 115 minutes on 8 cores and 861 CPU minutes in the clean-clone CI run of 8257c6c, on a machine where a whole-filter period cost about 1.6 times the CPU time of the 87-minute runs before it; about seven hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |

@@ -9,11 +9,11 @@ scalp offset trim
 .include ip/scalp_logic.spice
 .include ip/scalp.spice
 
-* gear integration, truncation tolerance 3 and the configuration's reltol, as in the step deck.
-* Under the plain trapezoidal rule two of the 60 mismatch samples stopped on a ph2e fall (at slow
-* and -40 c, 166.58 us and 191.58 us), and under xmu 0.49 one stopped on a ph2e fall at 299.91 us.
-* The run counts its own decisions against a clear input, so a misread fails a row.
-.option method=gear trtol=3
+* trapezoidal integration, truncation tolerance 3 and the configuration's reltol, under which the
+* comparator bench decides +/-1 mV right at every corner. Left undamped: under xmu 0.49 one
+* mismatch sample stopped on a ph2e fall, under gear one stopped on a clk rise at 24% more cpu a
+* run, and under this rule two of the 60 stop on a strobe (signoff/pending).
+.option method=trap trtol=3
 
 * input at vcm, so vout - vcm is the offset
 vvin vins 0 {vdd/2}

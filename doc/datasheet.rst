@@ -154,21 +154,18 @@ latency beyond H(z).
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit 8257c6c (``.ci/run``, both
-configurations SIGNOFF PASS), with integ1 on its extracted netlist and the other blocks on their
-schematics, ngspice's Sparse solver and trapezoidal integration at a truncation tolerance of 3,
-damped by xmu 0.49 in every deck but the trim deck (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 105 C). The model rows come from the model bench of that run, and the logic
-row from the testbench around the model. The trimmed offset is vout as the SAR load samples it,
-after a calibration at the same temperature and supply (Calibration). The
-rows that miss or are not measured are listed in ``signoff/pending``.
-
-That run had the decisions in periods 30 to 34 and cal_done 36 clk cycles after rst_n. With the
-decisions in periods 16 to 20 no whole CI run has gone through yet, because the step run stops
-(design notes, earlier decisions). ``signoff sim signoff/scalp.toml trim --corner C --samples 0``
-on the new logic (schematic of the other blocks, integ1 extracted) read 22 cycles and trimmed
-offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
-``stopband --corner tt`` read 39.11 dB.
+Every figure comes from a clean-clone CI run (``.ci/run``) of the bench's deck as committed: the
+step rows from that of commit fd45fb2, the others from that of commit b6f78bc. In the run of
+b6f78bc every row passed but the three trim rows that need all 60 mismatch samples, because two
+samples stop with "timestep too small" on a strobe (``signoff/pending``); the mismatch rows below
+cover the other 58. The step rows passed in both runs. integ1 is on its extracted netlist and
+the other blocks on their schematics, with ngspice's Sparse solver, gear integration at a truncation tolerance of 3 in the step and model
+step decks, and trapezoidal integration at a truncation tolerance of 3 in the trim deck and
+damped by xmu 0.49 in the others (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V,
+105 C). The model rows come from the model bench of the run of b6f78bc, and the logic row from
+the testbench around the model. The trimmed offset is vout as the SAR load samples it, after a calibration at the
+same temperature and supply (Calibration). The rows that miss or are not measured are listed in
+``signoff/pending``.
 
 .. list-table:: Results at each corner
    :header-rows: 1
@@ -182,23 +179,23 @@ offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
      - Source
    * - -3 dB frequency at 1.08 V, typical
      - 1.8 to 2.2 kHz
-     - 2.014
+     - 2.013
      -
      -
      - step
      - extracted integ1
    * - -3 dB frequency
      - 1.8 to 2.2 kHz
-     - 2.014
+     - 2.013
+     - 2.013
      - 2.012
-     - 2.010
      - step
      - extracted integ1
    * - DC gain
      - +/-0.5 dB
      - -0.06
      - -0.06
-     - -0.10
+     - -0.09
      - step
      - extracted integ1
    * - attenuation at 20 kHz
@@ -219,31 +216,31 @@ offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
      - +/-0.5 dB
      - -0.04
      - -0.05
-     - -0.06
+     - -0.07
      - model_blocks
      - model
    * - model -3 dB frequency against the transistors
      - +/-3%
-     - -0.60
-     - -0.59
-     - -0.47
+     - -0.56
+     - -0.61
+     - -0.54
      - model
      - model, extracted integ1
    * - THD, 200 mV peak at 1 kHz (stretch)
      - -50 dBc max
-     - -81.6
+     - -81.7
      - -83.4
      - -76.8
      - model
      - model
    * - offset after trim, nominal devices
      - +/-3 mV
-     - +0.95
-     - +0.76
-     - -1.52
+     - +0.85
+     - +0.63
+     - -1.59
      - trim
      - extracted integ1
-   * - offset after trim, 30 samples at -40 C
+   * - offset after trim, 28 of 30 samples at -40 C
      - +/-3 mV
      -
      - -1.31 to +0.81
@@ -259,16 +256,16 @@ offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
      - extracted integ1
    * - offset before trim, nominal
      - printed
-     - +4.16
-     - -0.35
-     - +9.63
+     - +4.11
+     - -0.45
+     - +9.61
      - trim
      - extracted integ1
    * - calibration cycles
      - 40 max
-     - 36
-     - 36
-     - 36
+     - 22
+     - 22
+     - 22
      - trim
      - extracted integ1
    * - supply current, calibration idle
@@ -322,7 +319,7 @@ offsets of +0.85, +0.63 and -1.60 mV at tt, slow and fast, 31.6 uA at tt, and
      - RTL around the model
    * - flow violations, worst hold slack
      - 0, 0 ns
-     - 0, 0.113 ns (fast)
+     - 0, 0.109 ns (fast)
      -
      -
      - flow
@@ -334,10 +331,11 @@ Step response
 .. image:: step.png
 
 Step response at tt and 1.08 V with the extracted integ1 core (step bench, ``signoff sim
-signoff/scalp.toml step --corner tt --at vdd=1.08``, the deck that CI runs). The upper plot is
-vout as the SAR load holds it, against the ideal H(z) driven by the same input; the marks near
-period 31 are the trial codes of the calibration. The lower plot is the magnitude of the
-second-order fit, whose -3 dB frequency is 2.014 kHz, with a DC gain of -0.07 dB.
+signoff/scalp.toml step --corner tt --at vdd=1.08``, the deck that CI runs, from the clean-clone
+CI run of commit fd45fb2). The upper plot is vout as the SAR load holds it, against the ideal
+H(z) driven by the same input; the marks in periods 18 to 21 are the trial codes of the
+calibration. The lower plot is the magnitude of the second-order fit, whose -3 dB frequency is
+2.013 kHz, with a DC gain of -0.06 dB.
 
 Noise
 -----
@@ -403,10 +401,10 @@ samples.
 
 Frequency response of the model at tt against the ideal z^-1 H(z) (``make response``: 31 tones
 of 100 mV from 10 Hz to 59.97 kHz, each over whole periods after calibration, with the
-parameters of ``signoff sim signoff/scalp.toml model_blocks --corner tt``), and the transistor
-tones at 20 kHz at the three corners (stopband bench, integ1 extracted). The model is within
-0.057 dB of the ideal in the pass band and 0.063 dB over the sweep, and reads 39.21 dB at
-20 kHz against 39.13 to 39.12 dB for the transistors. Its -3 dB point from the sweep is
+parameters of the model_blocks bench at tt), and the transistor tones at 20 kHz at the three
+corners (stopband bench, integ1 extracted), both from the clean-clone CI run of commit b6f78bc.
+The model is within 0.057 dB of the ideal in the pass band and over the sweep, and reads
+39.21 dB at 20 kHz against 39.11 to 39.13 dB for the transistors. Its -3 dB point from the sweep is
 1.999 kHz.
 
 Calibration
@@ -434,9 +432,9 @@ it reads the offset, and no run holds a code while either moves.
 .. image:: offsets.png
 
 Trimmed offset against the pre-trim offset on the transistors (trim bench, integ1 extracted,
-clean-clone CI run of commit 8257c6c, ``python3 -m scalp.plot offsets``): the 30 mismatch samples
-at the slow corner at -40 C and at 105 C, and the nominal tt, slow and fast runs. Every trimmed
-offset lies between -1.52 and +0.95 mV.
+clean-clone CI run of commit b6f78bc, ``python3 -m scalp.plot offsets``): the mismatch samples at
+the slow corner at -40 C (28 of 30; two stop on a strobe) and at 105 C (30), and the nominal tt,
+slow and fast runs. Every trimmed offset lies between -1.59 and +0.88 mV.
 
 Layout
 ------

@@ -756,9 +756,48 @@ block run gives them yet, and that part stands in ``signoff/pending``.
      - 28.2
      - 34.2
 
-The model against the transistors, each at its own corner (``signoff sim signoff/scalp.toml
-model --corner tt,slow,fast``; the transistor step is the step deck cut to 145 periods, integ1
-extracted, and both fits take the 100 periods after the step):
+The model against the transistors, each at its own corner (model bench of the clean-clone CI run
+of commit fd45fb2; the transistor step is the step deck cut to 81.6 periods under gear
+integration, integ1 extracted, the model steps by the deck's own 0.25 or 0.3 V, and both fits
+take the 50 periods after the step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - model -3 dB frequency (kHz)
+     - 2.0020
+     - 2.0008
+     - 2.0011
+   * - transistor -3 dB frequency (kHz)
+     - 2.0133
+     - 2.0130
+     - 2.0119
+   * - model_agreement (%, limit +/-3)
+     - -0.56
+     - -0.61
+     - -0.54
+   * - model DC gain (dB)
+     - -0.045
+     - -0.050
+     - -0.066
+   * - transistor DC gain (dB)
+     - -0.059
+     - -0.061
+     - -0.089
+   * - THD, 200 mV peak at 1 kHz, model (dBc)
+     - -81.7
+     - -83.4
+     - -76.8
+
+Each of the three transistor steps reached its 680 us end, made no decision against its input
+and kept s3 at 0.291, 0.267 and 0.323 V (read from their step.dat files with the step bench's
+own functions). The table below it is the earlier one, from the 145-period transistor steps
+under the damped trapezoidal rule with 100-period fits and the model stepping by 0.3 V at every
+corner (``signoff sim signoff/scalp.toml model --corner tt,slow,fast``):
 
 .. list-table::
    :header-rows: 1
@@ -779,22 +818,10 @@ extracted, and both fits take the 100 periods after the step):
      - -0.60
      - -0.58
      - -0.48
-   * - model DC gain (dB)
-     - -0.044
-     - -0.052
-     - -0.064
-   * - transistor DC gain (dB)
-     - -0.064
-     - -0.065
-     - -0.097
-   * - THD, 200 mV peak at 1 kHz, model (dBc)
-     - -81.6
-     - -83.4
-     - -76.8
 
-The 100-period fit of the transistor step agrees with the step bench's 300-period fit (2.0140,
-2.0125 and 2.0105 kHz) within 0.0001 kHz. The model reads about 12 Hz lower than the transistors
-at every corner and 0.02 to 0.03 dB less DC loss. The model holds no switch charge, which the
+In that earlier run the 100-period fit of the transistor step agreed with the step bench's
+300-period fit (2.0140, 2.0125 and 2.0105 kHz) within 0.0001 kHz. The model reads 11 to 12 Hz lower than the transistors
+at every corner and 0.01 to 0.02 dB less DC loss (CI run of fd45fb2). The model holds no switch charge, which the
 transistor benches show as a few tenths of a percent of drift (integ1 and integ2 rows), and it
 takes the OTA gain at DC, so this residue is not analysed further.
 
@@ -1269,6 +1296,138 @@ fast, with the same s3 minimum, A-copy droop and decisions. In both decks ngspic
 first and longest steps from the 100 ns of ``tran`` rather than from the run's end, so a
 131.6-period deck simulates those periods as the longer one did, and the step deck now runs
 131.6 periods with a 100-period fit (the envelope at 6e-4 by its end).
+
+That CI run (``.ci/run`` on a clean clone of commit b6f78bc's tree, run as 16e3754, the same tree
+under an earlier commit message) took 116 minutes and failed on the trim rows alone. Its four
+step runs under gear went through with no decision against its input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f3db (kHz)
+     - DC gain (dB)
+     - s3 minimum (V)
+     - A-copy droop (mV)
+     - User CPU s
+     - Newton iterations
+   * - tt
+     - 2.0130
+     - -0.059
+     - 0.291
+     - 0.016
+     - 3,612
+     - 513,273
+   * - tt at 1.08 V
+     - 2.0134
+     - -0.064
+     - 0.264
+     - 0.014
+     - 3,268
+     - 483,211
+   * - slow
+     - 2.0125
+     - -0.060
+     - 0.267
+     - 0.012
+     - 3,554
+     - 501,386
+   * - fast
+     - 2.0117
+     - -0.088
+     - 0.323
+     - 0.353
+     - 3,555
+     - 503,181
+
+Against the damped trapezoidal runs above they read within 0.0012 kHz and 0.009 dB, with the
+same s3 minimum and droop (the fast droop, 0.35 mV against the 2.5 mV limit, was 0.355 mV
+there too). They cost 18 to 20 CPU s and 2,660 to 2,830 iterations a period at full load, on a
+machine where a trim period cost 13.3 CPU s.
+
+Two of its 60 mismatch trim runs stopped with "timestep too small" under the trim deck's plain
+trapezoidal rule, both at slow and -40 C and both on a strobe (a ph2e fall with the latch
+regenerating): sample 5 at 166.58 us on the second strobe of its search ("cause unrecorded"),
+and sample 22 at 191.58 us on the fifth ("trouble with node ph1"), read from the strobe edges
+in their written waveforms. These are the stops of the kit and tool notes, on a ph2e falling
+ramp, and a Newton solve that no step size brought to converge.
+
+Trim runs that stop
+-------------------
+
+The next CI run (commit fd45fb2) ran the trim deck under gear integration, as the step decks.
+Its step runs, now 131.6 periods, read the figures computed above on the first CI run's
+waveforms to the last digit (2.0130, 2.0134, 2.0125 and 2.0116 kHz), at 2,197 to 2,295 CPU s a
+run. Its trim runs cost 24% more CPU (425 against 342 s for the first sample) and 35% more
+iterations, and one of them stopped as well: sample 20 at slow and -40 C, at 191.69 us, 2.6 ns
+after the clk rise that follows the last strobe ("cause unrecorded"). So gear moves these stops
+but does not remove them, and it was the third attempt on the trim deck after xmu 0.49 (one stop
+on a ph2e fall, under R25) and the plain rule (the two above). The trim deck keeps the plain
+rule, whose two stopped samples are known and repeat from run to run, and the three rows that
+need every sample (``offset_trimmed``, ``trim_wrong_decisions_mismatch`` and
+``trim_strobes_mismatch``) stand in ``signoff/pending`` with the other 58 samples' figures: a
+trimmed offset of -1.59 to +0.88 mV, five strobes each and no decision against an input. The
+step, model step and stopband decks, whose runs all went through in both CI runs, keep the
+integration they have. What still fails to converge on a strobe or a clk edge under either rule
+is not found; the stops came in the ph2e fall and clk rise clusters of the calibration periods,
+where the latch regenerates and the logic's outputs switch.
+
+The whole-filter runs of the committed decks, read from the CPU time and iteration counts that
+each deck prints (step runs from the CI run of fd45fb2, the others from that of b6f78bc, both at
+full load on 8 cores, on a machine where an iteration cost about 6 to 7 ms; the two stopped trim
+runs ended at 20 and 23 periods and are counted as 27.5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Periods
+     - CPU minutes
+     - CPU s a period
+     - Iterations a period
+   * - step (tt, tt at 1.08 V, slow, fast), gear
+     - 4
+     - 526.4
+     - 149.1
+     - 17.00
+     - 2,737
+   * - stopband (tt, slow, fast)
+     - 3
+     - 279
+     - 62.5
+     - 13.44
+     - 1,931
+   * - trim, nominal (tt, slow, fast)
+     - 3
+     - 82.5
+     - 17.6
+     - 12.79
+     - 1,961
+   * - trim, 30 samples at slow and -40 C
+     - 30
+     - 825
+     - 180.6
+     - 13.13
+     - 1,869
+   * - trim, 30 samples at slow and 105 C
+     - 30
+     - 825
+     - 165.5
+     - 12.04
+     - 1,838
+   * - total
+     - 70
+     - 2,537.9
+     - 575.3
+     - 13.60
+     - 2,049
+
+The CI run of b6f78bc took 116 minutes of wall time, with its step runs 50 periods longer (233.1
+CPU minutes for the four); with the committed step deck the same work is about 84 CPU minutes
+less, about 10 minutes of wall time on 8 cores. The model bench's three transistor steps of 81.6
+periods under gear started after the last trim runs, 89 minutes in, took 24 minutes, and ran
+alone for the last 7.
 
 Output read on the SAR gate's own edge
 --------------------------------------

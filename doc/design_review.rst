@@ -335,9 +335,10 @@ trim waveforms of a CI run. Runs named
        passives.
      - high
      - The stopband, outstage and comparator decks damp the rule with xmu 0.49; xmu 0.499 was
-       too weak. The step and trim decks, where xmu 0.49 left gate outputs ringing by +/-50 mV
-       after edges and runs stopped on Newton solves that no step size brought to converge (the
-       trim deck under the plain rule too), run gear integration; the step fits 100 periods.
+       too weak. The step decks, where xmu 0.49 left gate outputs ringing by +/-50 mV after
+       edges and runs stopped on Newton solves that no step size brought to converge, run gear
+       integration and fit 100 periods. The trim deck keeps the plain rule; two of its 60
+       samples stop on a strobe under it, one under gear (pending).
      - The step rows at tt, 1.08 V, slow and fast in CI, ``make falling``, and the comparator
        bench at the sign-off and crossing corners (design notes, step at slow stops on the
        extracted core).

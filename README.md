@@ -30,30 +30,35 @@ decision periods only.
 
 The integ1 core is drawn, and every whole-filter bench of `signoff/scalp.toml` simulates its
 extracted netlist in place of its schematic; the other blocks are transistor schematics with
-estimated wire and plate loads. The table's figures are from the clean-clone CI run of commit 8257c6c
-(`.ci/run`, 8 cores, 115 minutes, both configurations SIGNOFF PASS; Sparse solver, trapezoidal
-integration at truncation tolerance 3, damped by xmu 0.49 in every deck but the trim deck). The
+estimated wire and plate loads. The table's figures are from two clean-clone CI runs (`.ci/run`,
+8 cores), each bench from a run of the deck as committed: the step rows from that of commit
+fd45fb2, every other row from that of commit b6f78bc (116 minutes). In the run of b6f78bc every
+row passed but the three trim rows that need all 60 mismatch samples, because two samples stop
+(listed in `signoff/pending`), and `signoff/integ1.toml` was SIGNOFF PASS; the step rows passed
+in both. Sparse solver; gear integration at
+truncation tolerance 3 in the step and model step decks, the trapezoidal rule at truncation
+tolerance 3 in the trim deck and damped by xmu 0.49 in the others. The
 model rows come from the real-number model with parameters from block simulations at the same
 corner, and the logic row from its testbench around the model. One bench at one corner is `signoff sim signoff/scalp.toml BENCH --corner C`.
 tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 105 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.014 | | | step |
-| -3 dB frequency | 1.8 to 2.2 kHz | 2.014 | 2.012 | 2.010 | step |
-| DC gain | +/-0.5 dB | -0.06 | -0.06 | -0.10 | step |
+| -3 dB frequency at 1.08 V, typical | 1.8 to 2.2 kHz | 2.013 | | | step |
+| -3 dB frequency | 1.8 to 2.2 kHz | 2.013 | 2.013 | 2.012 | step |
+| DC gain | +/-0.5 dB | -0.06 | -0.06 | -0.09 | step |
 | attenuation at 20 kHz | 36 dB min | 39.1 | 39.1 | 39.1 | stopband |
 | -3 dB frequency, model (project row) | 1.8 to 2.2 kHz | 2.002 | 2.001 | 2.001 | model_blocks (model) |
-| DC gain, model (project row) | +/-0.5 dB | -0.04 | -0.05 | -0.06 | model_blocks (model) |
-| model -3 dB frequency against the transistors | +/-3% | -0.60 | -0.59 | -0.47 | model |
-| THD, 200 mV peak at 1 kHz (stretch) | -50 dBc max | -81.6 | -83.4 | -76.8 | model (model) |
-| offset after trim, nominal devices | +/-3 mV | +0.95 | +0.76 | -1.52 | trim |
+| DC gain, model (project row) | +/-0.5 dB | -0.04 | -0.05 | -0.07 | model_blocks (model) |
+| model -3 dB frequency against the transistors | +/-3% | -0.56 | -0.61 | -0.54 | model |
+| THD, 200 mV peak at 1 kHz (stretch) | -50 dBc max | -81.7 | -83.4 | -76.8 | model (model) |
+| offset after trim, nominal devices | +/-3 mV | +0.85 | +0.63 | -1.59 | trim |
 | SAR-load pedestal, nominal devices | printed | +0.04 | +0.30 | -0.02 | trim |
-| offset after trim, 30 samples at -40 C | +/-3 mV | | -1.31 to +0.81 | | trim |
-| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.48 to +0.95 | | trim |
-| offset before trim, 60 samples | printed | | -4.51 to +6.68 | | trim |
-| offset before trim, nominal | printed | +4.16 | -0.35 | +9.63 | trim |
-| calibration cycles | 40 max | 36 | 36 | 36 | trim |
+| offset after trim, 28 of 30 samples at -40 C | +/-3 mV | | -1.40 to +0.80 | | trim |
+| offset after trim, 30 samples at 105 C | +/-3 mV | | -1.59 to +0.88 | | trim |
+| offset before trim, 58 of 60 samples | printed | | -4.73 to +6.71 | | trim |
+| offset before trim, nominal | printed | +4.11 | -0.45 | +9.61 | trim |
+| calibration cycles | 40 max | 22 | 22 | 22 | trim |
 | supply current, calibration idle | 50 uA max | 31.6 | 28.8 | 36.0 | trim |
 | integ1 drift, v1 near vcm (extracted core) | 0.25% max | 0.037 | 0.060 | 0.055 | integ1 |
 | phase margin, OTA1 (extracted wiring) | 60 deg min | 79.1 | 83.0 | 78.1 | loop |
@@ -62,23 +67,19 @@ tt is 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 1
 | bias settled after supply ramp | 20 us max | 3.6 | 4.8 | 2.7 | startup |
 | in-band noise, estimate (stretch) | 100 uV max | 67.2 | 58.1 | 77.2 | noise |
 | logic failures, unknown outputs, codes, around the model | 0, 0, 32 | 0, 0, 32 | | | logic |
-| flow violations, worst hold slack | 0, 0 ns | 0, 0.113 ns (fast) | | | flow |
+| flow violations, worst hold slack | 0, 0 ns | 0, 0.109 ns (fast) | | | flow |
 
-That run had the decisions in periods 30 to 34 and cal_done 36 clk cycles after rst_n. With the
-decisions in periods 16 to 20 no whole CI run has gone through yet, because the step run stops
-(design notes, earlier decisions). `signoff sim signoff/scalp.toml trim --corner C --samples 0`
-on the new logic read 22 cycles and trimmed offsets of +0.85, +0.63 and -1.60 mV at tt, slow and
-fast, and `stopband --corner tt` read 39.11 dB.
-
-In the run of 8257c6c all 60 mismatch trim runs go through, each with five comparator strobes and no decision against
-an input beyond 0.5 mV. Each trim run calibrates at the temperature and supply at which it reads
+In the run of b6f78bc 58 of the 60 mismatch trim runs go through, each with five comparator strobes and no
+decision against an input beyond 0.5 mV; two stop with "timestep too small" on a strobe, so the
+mismatch rows of the table cover the 58 (28 at -40 C). Each trim run calibrates at the temperature and supply at which it reads
 the offset. The trimmed offset is vout as the SAR load samples it, against vcm read
 5 ns before the ph1 fall, because the filter's switches kick vcm by about 2 mV through its
 1 kOhm source as ph1 falls. The load's own pedestal is printed beside it (`sar_pedestal_mv`).
 The project's own rows (summing nodes, integrator drift, the charge balance of the s1 and s3
 islands, comparator decisions and strobes, output stage, switches) are in `signoff/scalp.toml`. `make crossings`
 results and misses are in `doc/design_notes.rst`. The rising-step run at slow is outside CI
-(`make falling` on the extracted core: 2.013 kHz, -0.05 dB, 0.230 V on s3, met). Every row that
+(`make falling` on the extracted core, last run before the decisions moved and the step deck
+went to gear integration: 2.013 kHz, -0.05 dB, 0.230 V on s3, met). Every row that
 misses or is not built stands in `signoff/pending`.
 
 ## Ports
@@ -125,7 +126,7 @@ failed is listed in `signoff/pending`.
 | Command | Does | Expected time |
 |---|---|---|
 | `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | about 40 minutes at full load (131.6 periods under gear at 18 to 20 CPU s a period in a CI run) |
-| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 115 minutes on 8 cores and 861 CPU minutes in the clean-clone CI run of 8257c6c, on a machine where a whole-filter period cost about 1.6 times the CPU time of the 87-minute runs before it; about seven hours on 2 |
+| `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 116 minutes on 8 cores in the clean-clone CI run of b6f78bc, whose four step runs were 50 periods longer than the committed deck's, on a machine where a trim period cost about 13 CPU s at full load; about seven hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
 | `make crossings` | each block's shortest bench at the corners between the sign-off corners (outside CI) | not timed as a whole; its outstage part takes 10 minutes on two cores |

@@ -11,8 +11,8 @@ scalp offset trim
 
 * trapezoidal integration, truncation tolerance 3 and the configuration's reltol, under which the
 * comparator bench decides +/-1 mV right at every corner. Left undamped: under xmu 0.49 one
-* mismatch sample stopped on a ph2e fall, under gear one stopped on a clk rise at 24% more cpu a
-* run, and under this rule two of the 60 stop on a strobe (signoff/pending).
+* mismatch sample stopped on a ph2e fall, under gear two of the 60 stopped at 24% more cpu a run,
+* and under this rule two of the 60 stop on a strobe (signoff/pending).
 .option method=trap trtol=3
 
 * input at vcm, so vout - vcm is the offset

@@ -1359,11 +1359,12 @@ The next CI run (commit fd45fb2) ran the trim deck under gear integration, as th
 Its step runs, now 131.6 periods, read the figures computed above on the first CI run's
 waveforms to the last digit (2.0130, 2.0134, 2.0125 and 2.0116 kHz), at 2,197 to 2,295 CPU s a
 run. Its trim runs cost 24% more CPU (425 against 342 s for the first sample) and 35% more
-iterations, and one of them stopped as well: sample 20 at slow and -40 C, at 191.69 us, 2.6 ns
-after the clk rise that follows the last strobe ("cause unrecorded"). So gear moves these stops
-but does not remove them, and it was the third attempt on the trim deck after xmu 0.49 (one stop
-on a ph2e fall, under R25) and the plain rule (the two above). The trim deck keeps the plain
-rule, whose two stopped samples are known and repeat from run to run, and the three rows that
+iterations, and two of its 60 mismatch samples stopped as well: sample 20 at slow and -40 C, at
+191.69 us, 2.6 ns after the clk rise that follows the last strobe ("cause unrecorded"), and
+sample 1 at 105 C, at 166.58 us on the second strobe ("trouble with node ph1"). So gear moves
+these stops but does not remove them, and it was the third attempt on the trim deck after
+xmu 0.49 (one stop on a ph2e fall, under R25) and the plain rule (the two above). The trim deck
+keeps the plain rule, whose two stopped samples are known and repeat from run to run, and the three rows that
 need every sample (``offset_trimmed``, ``trim_wrong_decisions_mismatch`` and
 ``trim_strobes_mismatch``) stand in ``signoff/pending`` with the other 58 samples' figures: a
 trimmed offset of -1.59 to +0.88 mV, five strobes each and no decision against an input. The

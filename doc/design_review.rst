@@ -338,7 +338,7 @@ trim waveforms of a CI run. Runs named
        too weak. The step decks, where xmu 0.49 left gate outputs ringing by +/-50 mV after
        edges and runs stopped on Newton solves that no step size brought to converge, run gear
        integration and fit 100 periods. The trim deck keeps the plain rule; two of its 60
-       samples stop on a strobe under it, one under gear (pending).
+       samples stop on a strobe under it, and two others under gear (pending).
      - The step rows at tt, 1.08 V, slow and fast in CI, ``make falling``, and the comparator
        bench at the sign-off and crossing corners (design notes, step at slow stops on the
        extracted core).

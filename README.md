@@ -125,7 +125,7 @@ failed is listed in `signoff/pending`.
 
 | Command | Does | Expected time |
 |---|---|---|
-| `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | about 40 minutes at full load (131.6 periods under gear at 18 to 20 CPU s a period in a CI run) |
+| `make` | step response at tt and 1.08 V, figures in build/step.txt, plot in build/step.png | about 38 minutes at full load (131.6 periods under gear, 2,197 to 2,295 CPU s a run in the clean-clone CI run of fd45fb2) |
 | `make test` | unit tests, logic testbench, the integ1 layout, then `signoff run` on every configuration | 116 minutes on 8 cores in the clean-clone CI run of b6f78bc, whose four step runs were 50 periods longer than the committed deck's, on a machine where a trim period cost about 13 CPU s at full load; about seven hours on 2 |
 | `make cpu` | cost of a whole-filter period at tt, or at `CPU_CORNER=slow` (benchmark, outside CI) | 4 to 5 minutes |
 | `make falling` | rising input step at slow (outside CI) | about 40 minutes |
